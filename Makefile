@@ -1,0 +1,51 @@
+# The weight multiplier: build, run, test.
+#   make          everything that is built from source (today: the Python environment)
+#   make run      the main job: the product at typical (bench func) and the code-error curve
+#                 of all 511 weights (bench codes), written to build/codes_curve_tt.csv
+#   make test     pytest, then `signoff run` on every configuration in signoff/, then the pending list
+# Needs ngspice 45, the IHP SG13G2 kit under $$PDK_ROOT and the `signoff` command.
+
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+PYTHON ?= python3
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all venv run test pytest signoff pending clean
+
+all: venv
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+run: venv
+	signoff sim signoff/multiplier.toml func --corner tt --out build/run/func
+	signoff sim signoff/multiplier.toml codes --corner tt --samples 0 --out build/run/codes
+	cp build/run/codes/spec/codes/tt/codes_curve.csv build/codes_curve_tt.csv
+	@echo "== the five worst points of the code-error curve at tt (build/codes_curve_tt.csv)"
+	python3 scripts/measure.py worst build/codes_curve_tt.csv
+
+pytest: venv
+	python3 -m pytest -q tests
+
+signoff: venv
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; start=$$(date +%s); \
+	  signoff run $$config; \
+	  echo "== $$config took $$(( $$(date +%s) - start )) s"; \
+	done
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
+
+test: pytest signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,34 @@
+* ac: differential small-signal bandwidth at weight +255, 2 pF across the outputs
+*
+* The input sources carry +-0.5 V of AC (1 V differential); bw_mhz is the -3 dB frequency of
+* v(outp) - v(outn) against its value at 1 kHz, peak_db its largest rise above that value.
+.include ../cells/mul_top.spice
+.include inc/bench_io.inc
+.include inc/weight_logic.inc
+.param vdd=3.3 vdd_logic=1.2
+.option method=gear reltol=1e-4
+
+Vdd vdd_s 0 {vdd}
+Vdl vdl_s 0 {vdd_logic}
+Ven enq 0 1
+Vcode code 0 dc 255
+Vinp inp_s vcm_s dc 0 ac 0.5
+Vinn inn_s vcm_s dc 0 ac -0.5
+
+xtop inp inn outp outn vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0 vdd vdd_logic 0 mul_top
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+ac dec 40 1k 1g
+let g = vdb(outp,outn)
+meas ac g0 find g at=1k
+let gn = g - g0
+meas ac f3 when gn=-3 fall=1
+meas ac gpk max gn
+let bw_mhz = f3/1e6
+let peak_db = gpk
+echo "bw_mhz = $&bw_mhz"
+echo "peak_db = $&peak_db"
+.endc
+.end

@@ -1,0 +1,28 @@
+* noise: output noise at weight +255, integrated over 1 kHz..20 MHz, from .noise
+*
+* Output-referred noise of v(outp) - v(outn) with every device of the multiplier active (kit MOS,
+* rppd through its r3_cmc model). The multiplier holds no clock during a product, so .noise of the
+* settled circuit stands for its noise; the bench's sources are quiet. noise_uvrms is the total.
+.include ../cells/mul_top.spice
+.include inc/bench_io.inc
+.include inc/weight_logic.inc
+.param vdd=3.3 vdd_logic=1.2
+.option method=gear reltol=1e-4
+
+Vdd vdd_s 0 {vdd}
+Vdl vdl_s 0 {vdd_logic}
+Ven enq 0 1
+Vcode code 0 dc 255
+Vinp inp_s vcm_s dc 0 ac 1
+Vinn inn_s vcm_s dc 0
+
+xtop inp inn outp outn vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0 vdd vdd_logic 0 mul_top
+
+.control
+set num_threads=1
+noise v(outp,outn) vinp dec 20 1k 20meg 0
+setplot noise2
+let noise_uvrms = onoise_total*1e6
+echo "noise_uvrms = $&noise_uvrms"
+.endc
+.end

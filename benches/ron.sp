@@ -1,0 +1,75 @@
+* ron: on-resistance of the leg, sign and feedback TGs of mul_core at VCM and VCM +-0.5 V (R2, R5)
+* One mul_core, weight sgn = 1 (straight), b7 = 1, b6..b0 = 0. All ports sit at a common level
+* lv = vdd/2 + voff; inp and outp are 20 mV above the rest, so a small current crosses
+*   the sign TG        inp -> xp      current i(vinp)              (inp reaches only the sign TGs)
+*   the b7 leg TG      lp7 -> sump    current i(vsump) - i(voutp)  (sump gets leg 7 and the feedback)
+*   the feedback TG    fbp -> sump    current -i(voutp)            (outp reaches only the feedback leg)
+* and each Ron is the voltage across the TG (inner nodes) over its current. The 20 mV moves each TG
+* at most 10 mV from lv. voff = -0.5, 0, +0.5 V: one DC sweep, each point an operating point.
+.include ../cells/mul_core.spice
+.option method=gear reltol=1e-6 vntol=1e-9 abstol=1e-15
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vlv lv0 0 {vdd/2}
+voff lv lv0 0
+* gates: sgn = 1, b7 = 1, others 0
+vsg sgn 0 {vdd}
+vsgb sgnb 0 0
+vb7 b7 0 {vdd}
+vbb7 bb7 0 0
+vb6 b6 0 0
+vbb6 bb6 0 {vdd}
+vb5 b5 0 0
+vbb5 bb5 0 {vdd}
+vb4 b4 0 0
+vbb4 bb4 0 {vdd}
+vb3 b3 0 0
+vbb3 bb3 0 {vdd}
+vb2 b2 0 0
+vbb2 bb2 0 {vdd}
+vb1 b1 0 0
+vbb1 bb1 0 {vdd}
+vb0 b0 0 0
+vbb0 bb0 0 {vdd}
+* ports about the level lv
+vinp inp lv 10m
+vinn inn lv -10m
+vsump sump lv -10m
+vsumn sumn lv -10m
+voutp outp lv 10m
+voutn outn lv -10m
+vdump dump lv -10m
+
+xcore inp inn sgn sgnb b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 sump sumn outp outn dump vdd vss mul_core
+
+.control
+set num_threads=1
+save inp sump v(xcore.xp) v(xcore.lp7) v(xcore.fbp) i(vinp) i(vsump) i(voutp)
+dc voff -0.5 0.5 0.5
+* sign TG: current leaves vinp's + terminal into inp
+let rsel = (v(inp) - v(xcore.xp)) / (-i(vinp))
+* feedback TG: current leaves voutp into outp, crosses the feedback leg from fbp to sump
+let rfb = (v(xcore.fbp) - v(sump)) / (-i(voutp))
+* leg 7 TG: vsump takes leg 7's current plus the feedback current
+let rleg = (v(xcore.lp7) - v(sump)) / (i(vsump) + i(voutp))
+let ron_leg_m05 = rleg[0]
+let ron_leg = rleg[1]
+let ron_leg_p05 = rleg[2]
+let ron_sel_m05 = rsel[0]
+let ron_sel = rsel[1]
+let ron_sel_p05 = rsel[2]
+let ron_fb_m05 = rfb[0]
+let ron_fb = rfb[1]
+let ron_fb_p05 = rfb[2]
+echo "ron_leg = $&ron_leg"
+echo "ron_leg_p05 = $&ron_leg_p05"
+echo "ron_leg_m05 = $&ron_leg_m05"
+echo "ron_sel = $&ron_sel"
+echo "ron_sel_p05 = $&ron_sel_p05"
+echo "ron_sel_m05 = $&ron_sel_m05"
+echo "ron_fb = $&ron_fb"
+echo "ron_fb_p05 = $&ron_fb_p05"
+echo "ron_fb_m05 = $&ron_fb_m05"
+.endc
+.end

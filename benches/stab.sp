@@ -1,0 +1,138 @@
+* stab: phase margin of the summer's differential loop (weights 0 and +255) and of its
+* common-mode loop
+*
+* Differential loop: broken at the op-amp's outputs by a series probe on each side (mul_top_split
+* brings the op-amp outputs oap/oan out apart from outp/outn), Middlebrook's double injection:
+*   voltage injection (+1 on the p side, -1 on the n side):  Tv = -(v(oap)-v(oan)) / (v(outp)-v(outn))
+*   current injection (+1 A into outp, -1 A into outn):     Ti = -(ia_p - ia_n) / (il_p - il_n)
+*     with ia the current from the op-amp into the node and il = ia + injected, the current on
+*   T = (Tv Ti - 1) / (Tv + Ti + 2), the loop gain with both sides' loading.
+* pm_dm_deg: 180 + phase(T) where |T| falls through 1, the worse of weights 0 and +255.
+*
+* Common-mode loop: it closes inside mul_ota (sense resistors from outp/outn to vcms, a pmos pair
+* comparing vcms with the vcm pin), so a probe at the pins cannot break it. Its return ratio is
+* taken at the comparator instead: with AC on the vcm sense line and the loop closed, the pair
+* sees e = v(vcms) - v(vcm), and the loop answers v(vcms) = G e, so
+*   T_cm = -G = v(vcms) / (v(vcm) - v(vcms)).
+* This holds while the pair answers only to the difference of its gates; the vcm line also
+* reaches the op-amp's stage-2 cascode gates, a second path that the figure includes.
+* pm_cm_deg: 180 + phase(T_cm) where |T_cm| falls through 1, the worse of weights 0 and +255.
+.include ../cells/mul_top.spice
+.include inc/bench_io.inc
+.include inc/weight_logic.inc
+.param vdd=3.3 vdd_logic=1.2 wt=0 vi=1 ii=0
+.option method=gear reltol=1e-4
+
+Vdd vdd_s 0 {vdd}
+Vdl vdl_s 0 {vdd_logic}
+Ven enq 0 1
+Vcode code 0 dc {wt}
+Vinp inp_s vcm_s dc 0
+Vinn inn_s vcm_s dc 0
+
+xtop inp inn outp outn oap oan vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0 vdd vdd_logic 0 mul_top_split
+* the probes: series voltage sources op-amp side (oap, oan) to load side (outp, outn), and shunt
+* current sources into the load side
+Vxp outp oap dc 0 ac {vi}
+Vxn outn oan dc 0 ac {-vi}
+Ixp 0 outp dc 0 ac {ii}
+Ixn 0 outn dc 0 ac {-ii}
+
+.control
+set num_threads=1
+* weight 0: voltage injection, then current injection
+alterparam wt=0
+alterparam vi=1
+alterparam ii=0
+reset
+ac dec 20 10k 3g
+let tv = -(v(oap)-v(oan))/(v(outp)-v(outn))
+set pv = "$curplot"
+alterparam vi=0
+alterparam ii=1
+reset
+ac dec 20 10k 3g
+let iap = -i(vxp)
+let ian = -i(vxn)
+let ti = -(iap - ian)/((iap + 1) - (ian - 1))
+let t = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
+let tmag = db(t)
+let tph = cph(t)*180/pi
+meas ac fc0 when tmag=0 fall=1
+meas ac ph0 find tph at=fc0
+let pm_w0 = 180 + ph0
+set p0 = "$curplot"
+* weight +255
+alterparam wt=255
+alterparam vi=1
+alterparam ii=0
+reset
+ac dec 20 10k 3g
+let tv = -(v(oap)-v(oan))/(v(outp)-v(outn))
+set pv = "$curplot"
+alterparam vi=0
+alterparam ii=1
+reset
+ac dec 20 10k 3g
+let iap = -i(vxp)
+let ian = -i(vxn)
+let ti = -(iap - ian)/((iap + 1) - (ian - 1))
+let t = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
+let tmag = db(t)
+let tph = cph(t)*180/pi
+meas ac fc255 when tmag=0 fall=1
+meas ac ph255 find tph at=fc255
+let pm_w255 = 180 + ph255
+let pm_w0 = {$p0}.pm_w0
+let ugf_w0_mhz = {$p0}.fc0/1e6
+let ugf_w255_mhz = fc255/1e6
+let pm_dm_deg = pm_w0
+if pm_w255 < pm_w0
+  let pm_dm_deg = pm_w255
+end
+set pd = "$curplot"
+* common mode: AC on the vcm sense line only, no probe injection
+alterparam vi=0
+alterparam ii=0
+alterparam cm_ac=1
+alterparam wt=0
+reset
+ac dec 20 10k 3g
+let tc = v(xtop.xota.vcms)/(v(vcm) - v(xtop.xota.vcms))
+let tcmag = db(tc)
+let tcph = cph(tc)*180/pi
+meas ac fcm0 when tcmag=0 fall=1
+meas ac phcm0 find tcph at=fcm0
+let pm_cm_w0 = 180 + phcm0
+set pc = "$curplot"
+alterparam wt=255
+reset
+ac dec 20 10k 3g
+let tc = v(xtop.xota.vcms)/(v(vcm) - v(xtop.xota.vcms))
+let tcmag = db(tc)
+let tcph = cph(tc)*180/pi
+meas ac fcm255 when tcmag=0 fall=1
+meas ac phcm255 find tcph at=fcm255
+let pm_cm_w255 = 180 + phcm255
+let pm_cm_w0 = {$pc}.pm_cm_w0
+let pm_cm_deg = pm_cm_w0
+if pm_cm_w255 < pm_cm_w0
+  let pm_cm_deg = pm_cm_w255
+end
+let pm_dm_deg = {$pd}.pm_dm_deg
+let pm_w0 = {$pd}.pm_w0
+let pm_w255 = {$pd}.pm_w255
+let ugf_w0_mhz = {$pd}.ugf_w0_mhz
+let ugf_w255_mhz = {$pd}.ugf_w255_mhz
+let ugf_cm_mhz = fcm255/1e6
+echo "pm_dm_w0_deg = $&pm_w0"
+echo "pm_dm_w255_deg = $&pm_w255"
+echo "ugf_dm_w0_mhz = $&ugf_w0_mhz"
+echo "ugf_dm_w255_mhz = $&ugf_w255_mhz"
+echo "pm_dm_deg = $&pm_dm_deg"
+echo "pm_cm_w0_deg = $&pm_cm_w0"
+echo "pm_cm_w255_deg = $&pm_cm_w255"
+echo "ugf_cm_w255_mhz = $&ugf_cm_mhz"
+echo "pm_cm_deg = $&pm_cm_deg"
+.endc
+.end

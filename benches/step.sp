@@ -1,0 +1,31 @@
+* step: weight update settling, 0 -> +128 at +1 V DC input
+*
+* The weight lines change from 0 to +128 on one edge at 100 ns (the bench-side edge, ahead of the
+* kit buffers and the drivers, so their delay counts). settle_ns: from that edge until the
+* differential output last leaves +-0.5% FS (5 mV) of its final value (the mean of the last 100 ns);
+* glitch_mv: how far it goes outside the band between its start and final values.
+.include ../cells/mul_top.spice
+.include inc/bench_io.inc
+.include inc/weight_logic.inc
+.param vdd=3.3 vdd_logic=1.2
+.option method=gear reltol=1e-4
+
+Vdd vdd_s 0 {vdd}
+Vdl vdl_s 0 {vdd_logic}
+Ven enq 0 1
+Vcode code 0 PWL(0 0 100n 0 100.001n 128)
+Vinp inp_s vcm_s dc 0.5
+Vinn inn_s vcm_s dc -0.5
+
+xtop inp inn outp outn vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0 vdd vdd_logic 0 mul_top
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(outp) v(outn)
+tran 0.1n 500n 0 0.2n
+wrdata step.dat v(outp) v(outn)
+.endc
+.end

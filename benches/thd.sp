@@ -1,0 +1,29 @@
+* thd: harmonic distortion at 5 MHz, 2 Vpp differential input, weight +255
+*
+* A 5 MHz sine of 1 V peak differential (0.5 V peak a side about VCM) from t = 0; after 200 ns of
+* settling, the last 4 periods (800 ns) go to the post script, whose DFT takes harmonics 2..5.
+.include ../cells/mul_top.spice
+.include inc/bench_io.inc
+.include inc/weight_logic.inc
+.param vdd=3.3 vdd_logic=1.2
+.option method=gear reltol=1e-4
+
+Vdd vdd_s 0 {vdd}
+Vdl vdl_s 0 {vdd_logic}
+Ven enq 0 1
+Vcode code 0 dc 255
+Vinp inp_s vcm_s sin(0 0.5 5meg)
+Vinn inn_s vcm_s sin(0 -0.5 5meg)
+
+xtop inp inn outp outn vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0 vdd vdd_logic 0 mul_top
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(outp) v(outn)
+tran 0.1n 1000n 200n 0.2n
+wrdata thd.dat v(outp) v(outn)
+.endc
+.end

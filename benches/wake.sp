@@ -1,0 +1,53 @@
+* wake: power-down, then the enable rises; weights +255 and 0 at +1 V DC input
+*
+* Two transients, one for each weight. The multiplier starts asleep (en = 0) and stays so for 1 us;
+* the sleep supply current is the mean of both supplies' currents over 0.6..0.95 us. The enable
+* line rises at 1 us (bench-side edge); the post script takes wake_ns as the time until the
+* differential output is within 1% FS (10 mV) of its final value and each output within 10 mV of
+* VCM +- half the ideal product, and stays there (an output stuck away from VCM never arrives).
+* Active power: both supplies, awake and settled, over the last 100 ns of the weight-255 run.
+* The bench's bias current comes from its own supply and is in neither figure.
+.include ../cells/mul_top.spice
+.include inc/bench_io.inc
+.include inc/weight_logic.inc
+.param vdd=3.3 vdd_logic=1.2 wt=255
+.option method=gear reltol=1e-4
+
+Vdd vdd_s 0 {vdd}
+Vdl vdl_s 0 {vdd_logic}
+Ven enq 0 PWL(0 0 1u 0 1.001u 1)
+Vcode code 0 dc {wt}
+Vinp inp_s vcm_s dc 0.5
+Vinn inn_s vcm_s dc -0.5
+
+xtop inp inn outp outn vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0 vdd vdd_logic 0 mul_top
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(outp) v(outn) v(vcm) v(ibias) i(vdd) i(vdl) v(vdd_s) v(vdl_s)
+tran 0.2n 1600n 0 0.5n
+let psup = -(v(vdd_s)*i(vdd) + v(vdl_s)*i(vdl))
+let isup = -(i(vdd) + i(vdl))
+meas tran p_awake avg psup from=1500n to=1600n
+meas tran i_asleep avg isup from=600n to=950n
+meas tran vb_sleep avg v(ibias) from=600n to=950n
+let p_active_mw = p_awake*1e3
+let i_sleep_ua = i_asleep*1e6
+let v_ibias_sleep = vb_sleep
+echo "p_active_mw = $&p_active_mw"
+echo "i_sleep_ua = $&i_sleep_ua"
+echo "v_ibias_sleep = $&v_ibias_sleep"
+wrdata wake_255.dat v(outp) v(outn) v(vcm)
+alterparam wt=0
+reset
+tran 0.2n 1600n 0 0.5n
+let isup0 = -(i(vdd) + i(vdl))
+meas tran i_asleep0 avg isup0 from=600n to=950n
+wrdata wake_0.dat v(outp) v(outn) v(vcm)
+let i_sleep_w0_ua = i_asleep0*1e6
+echo "i_sleep_w0_ua = $&i_sleep_w0_ua"
+.endc
+.end

@@ -1,0 +1,75 @@
+* mul_top: analog top level of the four-quadrant weight multiplier.
+*
+*   outp - outn = (w / 256) * (inp - inn),  w = (-1)^s * m,  m = m7..m0 (m7 the MSB)
+*
+* Not a signoff cell: the leaf blocks (mul_core, mul_drv, mul_drv_en, mul_ota, mul_bias) are, and
+* every bench includes this file. Until the serial loader lands, s, m7..m0 and en come from the
+* bench through 1.2 V kit buffers.
+*
+* Polarity (design review R4). sump is the summing node on which outp's feedback leg lands, sumn
+* the one of outn. The op-amp's outputs follow outp - outn = A (vip - vim), so sump goes to vim
+* and sumn to vip: each side is an inverting summer, outp = -(ladder P drive) and
+* outn = -(ladder N drive). At s = 0 (sgn low) the sign selector crosses: inn drives ladder P,
+* inp drives ladder N, so outp - outn = +(m/256)(inp - inn), a positive weight. At s = 1 it is
+* straight and the product is negative.
+*
+* mul_top_split brings the op-amp's outputs (oap, oan) out apart from the core's feedback and the
+* load (outp, outn), so that the stability bench can put its loop-breaking probe between them;
+* mul_top joins them. The topology is written once, here.
+
+.subckt mul_top_split inp inn outp outn oap oan vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0
++ vdd vdd_logic vss
+* level-shifting drivers: 1.2 V logic in, 0/vdd complementary out
+xdrv_s  s  sgn sgnb vdd vdd_logic vss mul_drv
+xdrv_7  m7 b7  bb7  vdd vdd_logic vss mul_drv
+xdrv_6  m6 b6  bb6  vdd vdd_logic vss mul_drv
+xdrv_5  m5 b5  bb5  vdd vdd_logic vss mul_drv
+xdrv_4  m4 b4  bb4  vdd vdd_logic vss mul_drv
+xdrv_3  m3 b3  bb3  vdd vdd_logic vss mul_drv
+xdrv_2  m2 b2  bb2  vdd vdd_logic vss mul_drv
+xdrv_1  m1 b1  bb1  vdd vdd_logic vss mul_drv
+xdrv_0  m0 b0  bb0  vdd vdd_logic vss mul_drv
+* enable driver: en3 is held low while vdd_logic is absent (R7)
+xdrv_en en en3 en3b vdd vdd_logic vss mul_drv_en
+* sign selector, both corrected ladders, feedback legs and Cf
+xcore inp inn sgn sgnb b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0
++ sump sumn outp outn dump vdd vss mul_core
+* summer: sumn -> vip, sump -> vim (R4); clamps its outputs to dump in sleep (R6)
+xota sumn sump oap oan vcm dump ibn en3 en3b vdd vss mul_ota
+* mirror bias from the bench's 10 uA, output branch cut in sleep (R8)
+xbias ibias ibn en3 en3b vdd vss mul_bias
+* Estimated wire loads between the blocks (metal 2 at about 0.1 fF/um plus vias):
+* driver outputs to the core, about 150 um each for b/bb (the drivers sit in a row beside the
+* ladders) and 250 um for sgn/sgnb (the sign selector sits at the input end)
+cw_b7 b7 vss 15f
+cw_b6 b6 vss 15f
+cw_b5 b5 vss 15f
+cw_b4 b4 vss 15f
+cw_b3 b3 vss 15f
+cw_b2 b2 vss 15f
+cw_b1 b1 vss 15f
+cw_b0 b0 vss 15f
+cw_bb7 bb7 vss 15f
+cw_bb6 bb6 vss 15f
+cw_bb5 bb5 vss 15f
+cw_bb4 bb4 vss 15f
+cw_bb3 bb3 vss 15f
+cw_bb2 bb2 vss 15f
+cw_bb1 bb1 vss 15f
+cw_bb0 bb0 vss 15f
+cw_sgn sgn vss 25f
+cw_sgnb sgnb vss 25f
+* en3/en3b run to the op-amp and the bias, about 300 um each
+cw_en3 en3 vss 30f
+cw_en3b en3b vss 30f
+* ibn runs 100 um from the bias to the op-amp
+cw_ibn ibn vss 10f
+* op-amp outputs to the core's feedback legs and the output pins, about 100 um each
+cw_oap oap vss 10f
+cw_oan oan vss 10f
+.ends mul_top_split
+
+.subckt mul_top inp inn outp outn vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0 vdd vdd_logic vss
+xsplit inp inn outp outn outp outn vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0 vdd vdd_logic vss
++ mul_top_split
+.ends mul_top

@@ -1,0 +1,333 @@
+#!/usr/bin/env python3
+"""Measurements of the weight multiplier's benches, from the tables that their decks write.
+
+Each bench's deck writes a table with ngspice's wrdata (one scale column, named columns); this
+script reads it from $SIGNOFF_DIR (or the folder given) and prints figures as "name = value".
+A missing, empty or garbled table, or a signal that never does what the figure needs, is an
+error: the script says so on stderr and exits with 1, and prints no figure it could not make.
+
+    python3 scripts/measure.py codes    [folder]
+    python3 scripts/measure.py thd      [folder]
+    python3 scripts/measure.py step     [folder]
+    python3 scripts/measure.py wake     [folder]
+    python3 scripts/measure.py startup  [folder]
+    python3 scripts/measure.py worst    codes_curve.csv     (the five worst points of a curve)
+
+Definitions (full scale FS = 1 V differential output, 1 LSB = FS/256):
+- code error: max over w and vin of |y(w, vin) - (w/256) vin|, in % FS.
+- DNL of a transfer y(w), w = -255..255: each step y(w+1) - y(w) in units of the end-point slope
+  (y(255) - y(-255))/510, less 1; the figure is the smallest. A falling transfer (vin = -1 V) has
+  negative steps and a negative slope, so its ratios are positive too.
+- settling: the time after an edge at which the signal last leaves its tolerance band.
+- THD: harmonics 2..5 against the fundamental, from the DFT of a whole number of periods.
+"""
+import os
+import sys
+
+import numpy as np
+
+FS = 1.0          # V, differential output full scale
+LSB = FS / 256    # V
+
+
+class MeasureError(Exception):
+    """The input can't give the figure: missing, garbled, or a signal that never settles."""
+
+
+# --- reading --------------------------------------------------------------------------------
+
+def read_table(path):
+    """A wrdata table written with wr_singlescale and wr_vecnames: {column name: array}."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such table (did the deck run?)")
+    with open(path) as handle:
+        lines = [line for line in handle.read().split("\n") if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: {len(lines)} lines, too few for a table")
+    names = lines[0].split()
+    try:
+        rows = [[float(word) for word in line.split()] for line in lines[1:]]
+    except ValueError as error:
+        raise MeasureError(f"{path}: a line that is not numbers ({error})") from None
+    if any(len(row) != len(names) for row in rows):
+        raise MeasureError(f"{path}: rows with other than {len(names)} columns")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value that is not finite")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def column(table, name):
+    for key in table:
+        if key.lower() == name.lower():
+            return table[key]
+    raise MeasureError(f"the table has no column {name} (it has {', '.join(table)})")
+
+
+# --- static transfer ------------------------------------------------------------------------
+
+def weight_bits(w):
+    """(s, [m7 .. m0]) of a signed weight."""
+    m = abs(int(w))
+    if m > 255:
+        raise MeasureError(f"weight {w} is outside -255..255")
+    return int(w < 0), [(m >> k) & 1 for k in range(7, -1, -1)]
+
+
+def dnl(y):
+    """(smallest DNL in LSB of the end-point slope, the weight at the lower end of that step)."""
+    y = np.asarray(y, dtype=float)
+    if len(y) != 511:
+        raise MeasureError(f"a transfer needs 511 points (w = -255..255), not {len(y)}")
+    slope = (y[-1] - y[0]) / 510
+    if slope == 0:
+        raise MeasureError("the transfer has no end-point slope")
+    steps = np.diff(y) / slope - 1
+    k = int(np.argmin(steps))
+    return float(steps[k]), k - 255
+
+
+def codes(table, vdd):
+    """Figures of the code sweep: every weight -255..255 at vin = -1 V and +1 V, in any order."""
+    code, vin = column(table, "v(code)"), column(table, "v(vind)")
+    outp, outn = column(table, "v(outp)"), column(table, "v(outn)")
+    if len(vin) != 1022:
+        raise MeasureError(f"the sweep has {len(vin)} points, not 2 x 511")
+    w, v = np.rint(code).astype(int), np.rint(vin).astype(int)
+    if np.max(np.abs(code - w)) > 1e-6 or np.max(np.abs(vin - v)) > 1e-6:
+        raise MeasureError("a weight or an input of the sweep is not a whole number")
+    points = set(zip(w.tolist(), v.tolist()))
+    if len(points) != 1022 or points != {(a, b) for a in range(-255, 256) for b in (-1, 1)}:
+        raise MeasureError("the sweep does not hold each weight -255..255 once at vin = -1 V and once at +1 V")
+    # every driver output on its rail and in the state that the weight asks for
+    lines = {"sgn": lambda s, m: s, "sgnb": lambda s, m: 1 - s, "en3": lambda s, m: 1, "en3b": lambda s, m: 0}
+    for k in range(8):
+        lines[f"b{k}"] = lambda s, m, k=k: m[7 - k]
+        lines[f"bb{k}"] = lambda s, m, k=k: 1 - m[7 - k]
+    levels = {name: column(table, f"v(xtop.xsplit.{name})") for name in lines}
+    bad = []
+    for i, code in enumerate(w):
+        s, m = weight_bits(code)
+        for name, want in lines.items():
+            if abs(levels[name][i] - want(s, m) * vdd) > 0.1 * vdd:
+                bad.append((int(code), int(v[i]), name))
+                break
+    out = {"bad_points": len(bad)}
+    if bad:
+        return out, bad
+    y = outp - outn
+    ideal = w / 256 * v
+    err = np.abs(y - ideal) / FS * 100
+    i = int(np.argmax(err))
+    order = np.lexsort((w, v))                 # vin = -1 V first, each by weight
+    fall, rise = y[order[:511]], y[order[511:]]
+    d_fall, at_fall = dnl(fall)
+    d_rise, at_rise = dnl(rise)
+    half = (rise - fall) / 2
+    d_half, _ = dnl(half)
+    out.update({
+        "code_error_pct": float(err[i]),
+        "code_error_at_w": int(w[i]),
+        "code_error_at_vin": int(v[i]),
+        "dnl_min_lsb": min(d_fall, d_rise),
+        "dnl_min_at_w": at_fall if d_fall < d_rise else at_rise,
+        "dnl_gain_min_lsb": d_half,
+        "gain_err_pct": float(((half[-1] - half[0]) / 2 / (255 / 256) - 1) * 100),
+    })
+    return out, [(int(w[k]), int(v[k]), float(y[k]), float(ideal[k])) for k in order]
+
+
+# --- dynamic ---------------------------------------------------------------------------------
+
+def settle_time(t, y, t0, target, tol):
+    """Seconds from t0 until y last leaves target +- tol; error if it ends outside."""
+    t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
+    after = t >= t0
+    if not np.any(after):
+        raise MeasureError(f"no sample after the edge at {t0:g} s")
+    ta, ya = t[after], y[after]
+    out = np.abs(ya - target) > tol
+    if out[-1]:
+        raise MeasureError(f"the signal ends {ya[-1] - target:+.4g} from its target {target:.4g}, outside +-{tol:g}: it never settles")
+    if not np.any(out):
+        return 0.0
+    last = np.nonzero(out)[0][-1]
+    # the crossing back into the band, by straight-line interpolation
+    y1, y2, t1, t2 = ya[last] - target, ya[last + 1] - target, ta[last], ta[last + 1]
+    edge = tol if y1 > 0 else -tol
+    cross = t1 + (t2 - t1) * (y1 - edge) / (y1 - y2) if y1 != y2 else t2
+    return float(cross - t0)
+
+
+def window_mean(t, y, t1, t2):
+    t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
+    inside = (t >= t1) & (t <= t2)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than 2 samples between {t1:g} and {t2:g} s")
+    return float(np.trapezoid(y[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def glitch(t, y, t0, start, final):
+    """How far y goes outside the band between its start and final values after t0 (V)."""
+    t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
+    ya = y[t >= t0]
+    lo, hi = min(start, final), max(start, final)
+    return float(max(0.0, lo - ya.min(), ya.max() - hi))
+
+
+def thd(t, y, f0, periods, harmonics=range(2, 6)):
+    """THD in dBc of y over the last `periods` whole periods of f0 (a DFT on a uniform grid)."""
+    t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
+    span = periods / f0
+    if t[-1] - t[0] < span * 0.999:
+        raise MeasureError(f"the record is {t[-1] - t[0]:g} s, shorter than {periods} periods")
+    n = 64 * periods * (max(harmonics) + 1)
+    grid = t[-1] - span + np.arange(n) * span / n
+    u = np.interp(grid, t, y)
+    spectrum = np.abs(np.fft.rfft(u - u.mean())) / n * 2
+    fundamental = spectrum[periods]
+    if fundamental <= 0:
+        raise MeasureError("no fundamental")
+    power = sum(spectrum[h * periods] ** 2 for h in harmonics)
+    return float(10 * np.log10(power / fundamental ** 2)), float(fundamental)
+
+
+# --- benches ---------------------------------------------------------------------------------
+
+def _env_float(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise MeasureError(f"${name} is not set")
+    try:
+        return float(value)
+    except ValueError:
+        raise MeasureError(f"${name} = {value!r} is not a number") from None
+
+
+def run_codes(folder):
+    table = read_table(os.path.join(folder, "codes.dat"))
+    figures, detail = codes(table, _env_float("SIGNOFF_VDD"))
+    if figures["bad_points"]:
+        for code, vin, name in detail[:10]:
+            print(f"bad point: w = {code}, vin = {vin} V: driver output {name} off its rail or state", file=sys.stderr)
+        emit(figures)
+        raise MeasureError(f"{figures['bad_points']} points with a driver off its rail or in the wrong state")
+    with open(os.path.join(folder, "codes_curve.csv"), "w") as handle:
+        handle.write("w,vin_V,out_V,ideal_V,error_pct_fs\n")
+        for code, vin, y, ideal in detail:
+            handle.write(f"{code},{vin},{y:.7f},{ideal:.7f},{(y - ideal) / FS * 100:.5f}\n")
+    return figures
+
+
+def run_thd(folder):
+    table = read_table(os.path.join(folder, "thd.dat"))
+    t = next(iter(table.values()))
+    y = column(table, "v(outp)") - column(table, "v(outn)")
+    value, amplitude = thd(t, y, 5e6, 4)
+    return {"thd_dbc": value, "thd_fund_vpk": amplitude}
+
+
+def run_step(folder):
+    table = read_table(os.path.join(folder, "step.dat"))
+    t = next(iter(table.values()))
+    y = column(table, "v(outp)") - column(table, "v(outn)")
+    t0 = 100e-9                                   # the edge of the weight lines at the bench side
+    start = window_mean(t, y, 60e-9, 99e-9)
+    final = window_mean(t, y, t[-1] - 100e-9, t[-1])
+    return {"settle_ns": settle_time(t, y, t0, final, 0.005 * FS) * 1e9,
+            "glitch_mv": glitch(t, y, t0, start, final) * 1e3,
+            "step_final_v": final}
+
+
+def side_settle(t, outp, outn, vcm, product, t0, tol):
+    """Settling of the output to the product: the difference to its final value, and each side
+    to VCM +- half the ideal product, so that outputs stuck together away from VCM never count
+    as settled. Returns seconds."""
+    diff = outp - outn
+    final = window_mean(t, diff, t[-1] - 50e-9, t[-1])
+    return max(settle_time(t, diff, t0, final, tol),
+               settle_time(t, outp, t0, vcm + product / 2, tol),
+               settle_time(t, outn, t0, vcm - product / 2, tol))
+
+
+def run_wake(folder):
+    figures = {}
+    worst = None
+    for w in (255, 0):
+        table = read_table(os.path.join(folder, f"wake_{w}.dat"))
+        t = next(iter(table.values()))
+        outp, outn, vcm = column(table, "v(outp)"), column(table, "v(outn)"), column(table, "v(vcm)")
+        t0 = 1e-6                                 # the enable edge at the bench side
+        vcm_final = window_mean(t, vcm, t[-1] - 50e-9, t[-1])
+        seconds = side_settle(t, outp, outn, vcm_final, w / 256 * 1.0, t0, 0.01 * FS)
+        figures[f"wake_ns_w{w}"] = seconds * 1e9
+        worst = seconds if worst is None else max(worst, seconds)
+    figures["wake_ns"] = worst * 1e9
+    return figures
+
+
+def run_startup(folder):
+    figures = {}
+    worst = None
+    for name, w in (("vdd_first_w0", 0), ("logic_first_w0", 0), ("vdd_first_w255", 255), ("logic_first_w255", 255)):
+        table = read_table(os.path.join(folder, f"startup_{name}.dat"))
+        t = next(iter(table.values()))
+        outp, outn, vcm = column(table, "v(outp)"), column(table, "v(outn)"), column(table, "v(vcm)")
+        vcm_final = window_mean(t, vcm, t[-1] - 50e-9, t[-1])
+        seconds = side_settle(t, outp, outn, vcm_final, w / 256 * 1.0, 0.0, 0.01 * FS)
+        figures[f"startup_us_{name}"] = seconds * 1e6
+        worst = seconds if worst is None else max(worst, seconds)
+    figures["startup_us"] = worst * 1e6
+    return figures
+
+
+def worst_points(path, count=5):
+    """The points of a code-error curve (as run_codes writes it) with the largest |error|."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such curve")
+    with open(path) as handle:
+        lines = handle.read().strip().split("\n")
+    if not lines or lines[0] != "w,vin_V,out_V,ideal_V,error_pct_fs":
+        raise MeasureError(f"{path}: not a code-error curve")
+    try:
+        rows = [(int(w), float(vin), float(err)) for w, vin, _, _, err in (line.split(",") for line in lines[1:])]
+    except ValueError as error:
+        raise MeasureError(f"{path}: a garbled line ({error})") from None
+    if len(rows) != 1022:
+        raise MeasureError(f"{path}: {len(rows)} points, not 1022")
+    return sorted(rows, key=lambda row: -abs(row[2]))[:count]
+
+
+def emit(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+BENCHES = {"codes": run_codes, "thd": run_thd, "step": run_step, "wake": run_wake, "startup": run_startup}
+
+
+def main(argv):
+    if len(argv) == 3 and argv[1] == "worst":
+        try:
+            for w, vin, err in worst_points(argv[2]):
+                print(f"w = {w:+4d}, vin = {vin:+.0f} V: error {err:+.4f} % FS")
+        except MeasureError as error:
+            print(f"measure worst: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(__doc__, file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise MeasureError("no folder given and $SIGNOFF_DIR is not set")
+        emit(BENCHES[argv[1]](folder))
+    except MeasureError as error:
+        print(f"measure {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,320 @@
+"""Tests of scripts/measure.py: signals with known answers, both orders where a worst is picked,
+and missing or garbled inputs, which must fail."""
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import measure  # noqa: E402
+
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "measure.py")
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def write_table(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+# --- DNL and code error ----------------------------------------------------------------------
+
+def ideal_transfer(vin):
+    return np.arange(-255, 256) / 256 * vin
+
+
+def test_dnl_of_a_perfect_transfer_is_zero():
+    value, _ = measure.dnl(ideal_transfer(1.0))
+    assert abs(value) < 1e-9
+
+
+def test_dnl_finds_a_short_step_and_where_it_is():
+    y = ideal_transfer(1.0)
+    y[255 + 128:] -= 0.3 / 256          # the step 127 -> 128 is 0.3 LSB short
+    value, at = measure.dnl(y)
+    assert at == 127
+    assert value == pytest.approx(-0.3, abs=0.01)
+
+
+def test_dnl_of_a_falling_transfer_is_measured_in_its_own_slope():
+    y = ideal_transfer(-1.0)
+    y[255:] += 0.4 / 256                # at vin = -1 V the step -1 -> 0 is 0.4 LSB short
+    value, at = measure.dnl(y)
+    assert at == -1
+    assert value == pytest.approx(-0.4, abs=0.01)
+
+
+def test_dnl_picks_the_worse_step_in_either_order():
+    for first, second in ((0.2, 0.35), (0.35, 0.2)):
+        y = ideal_transfer(1.0)
+        y[255 + 10:] -= first / 256
+        y[255 + 200:] -= second / 256
+        value, at = measure.dnl(y)
+        assert value == pytest.approx(-max(first, second), abs=0.01)
+        assert at == (9 if first > second else 199)
+
+
+def test_dnl_refuses_a_short_transfer():
+    with pytest.raises(measure.MeasureError):
+        measure.dnl(np.zeros(300))
+
+
+def test_weight_bits():
+    assert measure.weight_bits(5) == (0, [0, 0, 0, 0, 0, 1, 0, 1])
+    assert measure.weight_bits(-128) == (1, [1, 0, 0, 0, 0, 0, 0, 0])
+    assert measure.weight_bits(0) == (0, [0] * 8)
+    with pytest.raises(measure.MeasureError):
+        measure.weight_bits(256)
+
+
+def code_table(vdd=3.3, gain=1.0, spoil=None, interleaved=True):
+    """A code sweep as the deck writes it (each weight at vin = -1 V then +1 V), or in blocks
+    (every weight at -1 V, then every weight at +1 V): outputs and driver lines."""
+    if interleaved:
+        w, vin = np.repeat(np.arange(-255, 256), 2), np.tile([-1.0, 1.0], 511)
+    else:
+        w, vin = np.tile(np.arange(-255, 256), 2), np.repeat([-1.0, 1.0], 511)
+    y = w / 256 * vin * gain
+    table = {"v-sweep": vin, "v(code)": w.astype(float), "v(vind)": vin, "v(outp)": 1.65 + y / 2, "v(outn)": 1.65 - y / 2}
+    s = (w < 0).astype(float)
+    m = np.abs(w)
+    table["v(xtop.xsplit.sgn)"] = s * vdd
+    table["v(xtop.xsplit.sgnb)"] = (1 - s) * vdd
+    table["v(xtop.xsplit.en3)"] = np.full(1022, vdd)
+    table["v(xtop.xsplit.en3b)"] = np.zeros(1022)
+    for k in range(8):
+        bit = ((m >> k) & 1).astype(float)
+        table[f"v(xtop.xsplit.b{k})"] = bit * vdd
+        table[f"v(xtop.xsplit.bb{k})"] = (1 - bit) * vdd
+    if spoil:
+        spoil(table)
+    return table
+
+
+def test_codes_of_an_ideal_sweep():
+    figures, _ = measure.codes(code_table(), 3.3)
+    assert figures["bad_points"] == 0
+    assert figures["code_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["dnl_min_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures["gain_err_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_codes_gain_error_is_signed_and_counts_in_full_scale():
+    figures, _ = measure.codes(code_table(gain=0.99), 3.3)
+    assert figures["gain_err_pct"] == pytest.approx(-1.0, abs=1e-6)
+    # 1% of the largest output (255/256 V) is 0.996% of the 1 V full scale
+    assert figures["code_error_pct"] == pytest.approx(255 / 256, abs=1e-6)
+    assert abs(figures["code_error_at_w"]) == 255
+
+
+def test_codes_counts_a_driver_in_the_wrong_state():
+    def spoil(table):
+        table["v(xtop.xsplit.b3)"][600] = 3.3 - table["v(xtop.xsplit.b3)"][600]
+    figures, bad = measure.codes(code_table(spoil=spoil), 3.3)
+    assert figures["bad_points"] == 1
+    assert "code_error_pct" not in figures
+    assert bad[0][2] == "b3"
+
+
+def test_codes_counts_a_driver_off_its_rail():
+    def spoil(table):
+        table["v(xtop.xsplit.en3)"][5] = 3.3 * 0.85
+    figures, _ = measure.codes(code_table(spoil=spoil), 3.3)
+    assert figures["bad_points"] == 1
+
+
+def test_codes_reads_the_sweep_in_either_order():
+    def spoil(table):
+        short = (table["v(code)"] >= 128) & (table["v(vind)"] > 0)
+        table["v(outp)"] = np.where(short, table["v(outp)"] - 0.15 / 256, table["v(outp)"])
+        table["v(outn)"] = np.where(short, table["v(outn)"] + 0.15 / 256, table["v(outn)"])
+    first, _ = measure.codes(code_table(spoil=spoil), 3.3)
+    second, _ = measure.codes(code_table(spoil=spoil, interleaved=False), 3.3)
+    assert first == second
+    assert first["dnl_min_at_w"] == 127
+    assert first["dnl_min_lsb"] == pytest.approx(-0.3, abs=0.01)
+
+
+def test_codes_refuses_a_sweep_with_a_point_missing():
+    def spoil(table):
+        table["v(code)"][10] = table["v(code)"][12]     # one weight twice, another not at all
+    with pytest.raises(measure.MeasureError):
+        measure.codes(code_table(spoil=spoil), 3.3)
+
+
+def test_codes_refuses_a_sweep_that_is_not_whole_numbers():
+    def spoil(table):
+        table["v(vind)"][3] = 0.5
+    with pytest.raises(measure.MeasureError):
+        measure.codes(code_table(spoil=spoil), 3.3)
+
+
+# --- settling and glitch ---------------------------------------------------------------------
+
+def exponential_step(tau, t0=100e-9, final=0.5, end=500e-9):
+    t = np.linspace(0, end, 20001)
+    y = np.where(t < t0, 0.0, final * (1 - np.exp(-(t - t0) / tau)))
+    return t, y
+
+
+def test_settle_time_of_an_exponential():
+    t, y = exponential_step(10e-9)
+    # to 5 mV of 0.5 V: tau * ln(100)
+    assert measure.settle_time(t, y, 100e-9, 0.5, 0.005) == pytest.approx(10e-9 * math.log(100), rel=0.01)
+
+
+def test_settle_time_grows_with_the_time_constant():
+    t, slow = exponential_step(20e-9)
+    t, fast = exponential_step(10e-9)
+    assert measure.settle_time(t, slow, 100e-9, 0.5, 0.005) == pytest.approx(
+        2 * measure.settle_time(t, fast, 100e-9, 0.5, 0.005), rel=0.01)
+
+
+def test_settle_time_of_a_falling_step():
+    t, y = exponential_step(10e-9, final=-0.5)
+    assert measure.settle_time(t, y, 100e-9, -0.5, 0.005) == pytest.approx(10e-9 * math.log(100), rel=0.01)
+
+
+def test_settle_time_of_a_signal_that_never_arrives_fails():
+    t, y = exponential_step(10e-9, final=0.4)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(t, y, 100e-9, 0.5, 0.005)
+
+
+def test_glitch_sees_the_excursion_against_the_step():
+    t, y = exponential_step(10e-9, t0=103e-9)
+    y = y - 0.02 * ((t > 100e-9) & (t < 103e-9))    # a 20 mV dip against the step, ahead of it
+    assert measure.glitch(t, y, 100e-9, 0.0, 0.5) == pytest.approx(0.02, abs=1e-6)
+    t, y = exponential_step(10e-9)
+    y = y + 0.03 * ((t > 300e-9) & (t < 303e-9))    # a 30 mV overshoot past the final value
+    assert measure.glitch(t, y, 100e-9, 0.0, 0.5) == pytest.approx(0.03, abs=1e-3)
+    t, y = exponential_step(10e-9)
+    assert measure.glitch(t, y, 100e-9, 0.0, 0.5) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_side_settle_refuses_outputs_stuck_together_away_from_vcm():
+    t = np.linspace(0, 3e-6, 3001)
+    stuck = np.zeros_like(t)            # both outputs at 0 V: difference 0, as the weight-0 target
+    with pytest.raises(measure.MeasureError):
+        measure.side_settle(t, stuck, stuck, 1.65, 0.0, 0.0, 0.01)
+
+
+def test_side_settle_takes_the_slower_side():
+    t = np.linspace(0, 1e-6, 10001)
+    for tau_p, tau_n in ((10e-9, 30e-9), (30e-9, 10e-9)):
+        outp = 1.65 + 0.25 * (1 - np.exp(-t / tau_p))
+        outn = 1.65 - 0.25 * (1 - np.exp(-t / tau_n))
+        seconds = measure.side_settle(t, outp, outn, 1.65, 0.5, 0.0, 0.01)
+        assert seconds == pytest.approx(30e-9 * math.log(25), rel=0.02)
+
+
+# --- THD ----------------------------------------------------------------------------------------
+
+def test_thd_of_a_known_second_harmonic():
+    t = np.linspace(0, 1e-6, 20001)
+    y = np.sin(2 * np.pi * 5e6 * t) + 0.01 * np.sin(2 * np.pi * 10e6 * t)
+    value, amplitude = measure.thd(t, y, 5e6, 4)
+    assert value == pytest.approx(-40.0, abs=0.1)
+    assert amplitude == pytest.approx(1.0, rel=1e-3)
+
+
+def test_thd_adds_harmonics_in_power():
+    t = np.linspace(0, 1e-6, 20001)
+    y = np.sin(2 * np.pi * 5e6 * t) + 0.01 * np.sin(2 * np.pi * 15e6 * t) + 0.01 * np.cos(2 * np.pi * 25e6 * t)
+    value, _ = measure.thd(t, y, 5e6, 4)
+    assert value == pytest.approx(-40.0 + 10 * math.log10(2), abs=0.1)
+
+
+def test_thd_ignores_a_harmonic_above_the_fifth():
+    t = np.linspace(0, 1e-6, 20001)
+    y = np.sin(2 * np.pi * 5e6 * t) + 0.1 * np.sin(2 * np.pi * 30e6 * t) + 0.001 * np.sin(2 * np.pi * 10e6 * t)
+    value, _ = measure.thd(t, y, 5e6, 4)
+    assert value == pytest.approx(-60.0, abs=0.2)
+
+
+def test_thd_refuses_a_short_record():
+    t = np.linspace(0, 0.5e-6, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.thd(t, np.sin(2 * np.pi * 5e6 * t), 5e6, 4)
+
+
+# --- reading, and the command ----------------------------------------------------------------
+
+def test_read_table_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(tmp_path / "none.dat"))
+
+
+def test_read_table_garbled_file_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(os.path.join(CASES, "garbled_step.dat"))
+
+
+def test_read_table_ragged_file_fails(tmp_path):
+    path = tmp_path / "ragged.dat"
+    path.write_text("time v(outp) v(outn)\n0 1 2\n1e-9 1 2\n2e-9 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path))
+
+
+def test_command_step_prints_figures(tmp_path):
+    t, y = exponential_step(10e-9)
+    write_table(tmp_path / "step.dat", ["time", "v(outp)", "v(outn)"], [t, 1.65 + y / 2, 1.65 - y / 2])
+    done = subprocess.run([sys.executable, SCRIPT, "step", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert float(figures["settle_ns"]) == pytest.approx(10 * math.log(100), rel=0.02)
+
+
+def test_command_fails_on_a_garbled_table(tmp_path):
+    with open(os.path.join(CASES, "garbled_step.dat")) as source:
+        (tmp_path / "step.dat").write_text(source.read())
+    done = subprocess.run([sys.executable, SCRIPT, "step", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "settle_ns" not in done.stdout
+
+
+def test_command_fails_without_a_table(tmp_path):
+    done = subprocess.run([sys.executable, SCRIPT, "codes", str(tmp_path)], capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_VDD": "3.3"})
+    assert done.returncode == 1
+
+
+def test_command_codes_fails_on_a_bad_point(tmp_path):
+    def spoil(table):
+        table["v(xtop.xsplit.bb0)"][17] = 1.6
+    table = code_table(spoil=spoil)
+    write_table(tmp_path / "codes.dat", list(table), list(table.values()))
+    done = subprocess.run([sys.executable, SCRIPT, "codes", str(tmp_path)], capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_VDD": "3.3"})
+    assert done.returncode == 1
+    assert "bad_points = 1" in done.stdout
+    assert "code_error_pct" not in done.stdout
+
+
+def test_worst_points_of_a_curve_in_either_order(tmp_path):
+    for big, small in ((0.31, -0.12), (-0.31, 0.12)):
+        lines = ["w,vin_V,out_V,ideal_V,error_pct_fs"]
+        for vin in (-1, 1):
+            for w in range(-255, 256):
+                err = big if (w, vin) == (128, 1) else small if (w, vin) == (-7, -1) else 0.0
+                lines.append(f"{w},{vin},0,0,{err}")
+        path = tmp_path / "curve.csv"
+        path.write_text("\n".join(lines) + "\n")
+        rows = measure.worst_points(str(path), 2)
+        assert rows[0] == (128, 1.0, big)
+        assert rows[1] == (-7, -1.0, small)
+
+
+def test_worst_points_refuses_a_garbled_curve(tmp_path):
+    path = tmp_path / "curve.csv"
+    path.write_text("w,vin_V,out_V,ideal_V,error_pct_fs\n1,1,0,0,zero\n")
+    with pytest.raises(measure.MeasureError):
+        measure.worst_points(str(path))
+    with pytest.raises(measure.MeasureError):
+        measure.worst_points(str(tmp_path / "none.csv"))

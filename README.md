@@ -1,0 +1,95 @@
+# prairie-weight: four-quadrant weight multiplier (IHP SG13G2)
+
+prairie-weight is an analog IP block for the baseband beamformer of a burst-mode array receiver.
+It multiplies a +-1 V differential I or Q signal by a digital weight of sign and 8-bit magnitude,
+so that `outp - outn = (w/256) (inp - inn)` for the 511 weights `w = -255 .. +255`, with at least
+20 MHz of bandwidth into 2 pF. It is built on IHP SG13G2: the analog blocks use sg13_hv MOS at
+3.3 V +-10%, and the weight logic uses the sg13g2_stdcell cells at 1.2 V +-10%. It runs from -40
+to 85 C. The circuit is an inverting summer with two R-2R ladders in its input. Each ladder leg,
+its termination and the feedback resistor carries one identical transmission gate, and that
+gate's on-resistance is subtracted from the leg's rppd, so the legs track over corners. The sign
+selector's on-resistance comes out of the first series resistor in the same way. Between bursts
+the multiplier sleeps, drawing nanoamps, and it wakes in under 100 ns.
+
+The status is a first cut, whole on transistors (schematic). Every block is hand-written SPICE,
+and the multiplier works at typical: every locked row is met there. The corners, the layout of the
+core, the serial loader, the model and the datasheet are still open; `signoff/pending` lists each one.
+
+## Block diagram
+
+```
+                     vdd_logic domain (1.2 V)      |  vdd domain (3.3 V)
+ s, m7..m0 (bench, through kit buffers; the serial  |
+ loader is not built yet) ---------------------> [mul_drv x9] --sgn/sgnb, b/bb[7:0]--+
+ en ---------------------------------------------> [mul_drv_en] --en3/en3b--+        |
+                                                                            |        v
+ inp, inn --> [mul_core: sign selector -> P and N corrected R-2R ladders, feedback legs, Cf]
+                    | sump, sumn                 ^ outp, outn            | dump (force line to VCM)
+                    v                            |                       |
+               [mul_ota: two-stage Miller, resistive-sense CMFB, clamp to dump in sleep] --> outp, outn
+                    ^ ibn                 ^ vcm (sense line, no current)
+ ibias (10 uA) --> [mul_bias: mirror, reference always on, output cut in sleep] <-- en3/en3b
+```
+
+Polarity (`cells/mul_top.spice`): sump is the summing node of outp's feedback leg and goes to
+the op-amp's `vim`; sumn goes to `vip`. At s = 0 the sign selector crosses, so the weight is
+positive.
+
+| pin | what |
+|---|---|
+| inp, inn | differential input, +-0.5 V each about VCM; 2R (4 kOhm) to the virtual ground per side at every weight |
+| outp, outn | differential output, (w/256)(inp - inn), common mode = v(vcm) |
+| vcm | sense line of the system's VCM (vdd/2); draws no current |
+| dump | force line of VCM: takes the ladders' common-mode dump current; meets vcm only at the source (Kelvin) |
+| ibias | 10 uA from the system, sunk to vss at all times |
+| en | 1.2 V logic: 1 awake, 0 asleep (outputs clamped to dump, weight kept) |
+| s, m7..m0 | 1.2 V logic weight: s = 1 negative, m7 the MSB |
+| vdd, vdd_logic, vss | 3.3 V, 1.2 V, ground |
+
+## Results
+
+The locked rows of the specification, at the typical corner (tt: 3.3 V, 1.2 V, 27 C). Every
+figure below comes from the **schematic** (all blocks as transistors, with estimated wire loads)
+and was made by the run `signoff run signoff/multiplier.toml`, whose report is
+build/signoff/multiplier/report.json. Nothing here is from an extracted layout yet: the rows
+marked "extracted core" pass on the schematic only, and stay open under `mul_core-layout`.
+The figures at the other corners and the open rows are in `signoff/pending` and in
+[doc/review.md](doc/review.md).
+
+RESULTS_TABLE
+
+## Use
+
+    make run     # the main job: the product at typical (bench func) and the code-error curve of all
+                 # 511 weights at +-1 V (bench codes), written to build/codes_curve_tt.csv, with its
+                 # worst points printed
+    make test    # the test command (CI runs it): pytest, then `signoff run` on every configuration
+                 # in signoff/, then the pending list
+
+`make test` needs these tools of the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`,
+Python 3 with venv, and **`signoff`**, the project's sign-off command. The command judges the
+benches' figures against the locked limits at every corner and over mismatch samples. Its last
+line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
+that failed is on the pending list, and a release is not cut then. `make` installs the Python
+packages, pinned in requirements.txt, into build/venv. `.ci/run` installs the Debian packages it
+uses and stops with a message when a tool that no registry gives is missing.
+
+## Files
+
+| path | what |
+|---|---|
+| cells/ | one block a file, hand-written SPICE: mul_core, mul_drv, mul_drv_en, mul_ota, mul_bias (the signoff cells), and mul_top, which wires them |
+| benches/ | plain ngspice decks: func, codes, ac, thd, step, wake, stab, startup, noise, ron; benches/inc holds the shared bench conditions and the weight lines |
+| scripts/measure.py | the measurements that need a script (DNL and code error, THD, settling, wake and start-up), with tests in tests/ |
+| signoff/ | multiplier.toml (the configuration), multiplier.limits.toml (a copy of the locked limits), pending (what is open) |
+| doc/review.md | the design-review findings R1..R9 and the run that answers each |
+| doc/design_review.rst | the cases of the second review and what became of them |
+| doc/notes/ | one note for each design failure met, with cause and fix |
+
+The bench conditions are the same for every deck (`benches/inc/bench_io.inc`):
+- vdd and vdd_logic each come through 0.5 Ohm.
+- VCM = vdd/2 comes through separate 1 Ohm force (dump) and sense (vcm) wires.
+- The inputs come through 5 Ohm per side.
+- 10 uA flows into ibias from its own supply, with 10 MOhm in parallel.
+- The logic inputs pass through sg13g2_buf_2 kit buffers on vdd_logic.
+- The load is 2 pF across the outputs plus 0.2 pF from each output to vss.
