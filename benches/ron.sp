@@ -6,7 +6,9 @@
 *   the feedback TG    fbp -> sump    current -i(voutp)            (outp reaches only the feedback leg)
 * and each Ron is the voltage across the TG (inner nodes) over its current. The 20 mV moves each TG
 * at most 10 mV from lv. voff = -0.5, 0, +0.5 V: one DC sweep, each point an operating point.
+* Then, by two AC runs, the capacitance of the summing node at weights 0 and 255 (R3).
 .include ../cells/mul_core.spice
+.param b7on=1 m255=0 acs=0
 .option method=gear reltol=1e-6 vntol=1e-9 abstol=1e-15
 
 vdd vdd 0 {vdd}
@@ -16,28 +18,28 @@ voff lv lv0 0
 * gates: sgn = 1, b7 = 1, others 0
 vsg sgn 0 {vdd}
 vsgb sgnb 0 0
-vb7 b7 0 {vdd}
-vbb7 bb7 0 0
-vb6 b6 0 0
-vbb6 bb6 0 {vdd}
-vb5 b5 0 0
-vbb5 bb5 0 {vdd}
-vb4 b4 0 0
-vbb4 bb4 0 {vdd}
-vb3 b3 0 0
-vbb3 bb3 0 {vdd}
-vb2 b2 0 0
-vbb2 bb2 0 {vdd}
-vb1 b1 0 0
-vbb1 bb1 0 {vdd}
-vb0 b0 0 0
-vbb0 bb0 0 {vdd}
+vb7 b7 0 {vdd*b7on}
+vbb7 bb7 0 {vdd*(1-b7on)}
+vb6 b6 0 {vdd*m255}
+vbb6 bb6 0 {vdd*(1-m255)}
+vb5 b5 0 {vdd*m255}
+vbb5 bb5 0 {vdd*(1-m255)}
+vb4 b4 0 {vdd*m255}
+vbb4 bb4 0 {vdd*(1-m255)}
+vb3 b3 0 {vdd*m255}
+vbb3 bb3 0 {vdd*(1-m255)}
+vb2 b2 0 {vdd*m255}
+vbb2 bb2 0 {vdd*(1-m255)}
+vb1 b1 0 {vdd*m255}
+vbb1 bb1 0 {vdd*(1-m255)}
+vb0 b0 0 {vdd*m255}
+vbb0 bb0 0 {vdd*(1-m255)}
 * ports about the level lv
 vinp inp lv 10m
 vinn inn lv -10m
-vsump sump lv -10m
+vsump sump lv -10m ac {acs}
 vsumn sumn lv -10m
-voutp outp lv 10m
+voutp outp lv 10m ac {acs}
 voutn outn lv -10m
 vdump dump lv -10m
 
@@ -71,5 +73,23 @@ echo "ron_sel_m05 = $&ron_sel_m05"
 echo "ron_fb = $&ron_fb"
 echo "ron_fb_p05 = $&ron_fb_p05"
 echo "ron_fb_m05 = $&ron_fb_m05"
+* Summing-node capacitance (R3), at weight 0 and 255, at VCM: 1 V of AC at 1 MHz on sump and, so
+* that Cf and the feedback leg carry none of it, the same on outp; every other port at AC ground.
+* C = Im(Y)/w with Y the admittance into sump; Cf itself is not in the figure.
+alterparam acs=1
+alterparam b7on=0
+alterparam m255=0
+reset
+ac lin 1 1meg 1meg
+let c0 = imag(-i(vsump))/(2*pi*1e6)*1e12
+let csum_w0_pf = c0
+echo "csum_w0_pf = $&csum_w0_pf"
+alterparam b7on=1
+alterparam m255=1
+reset
+ac lin 1 1meg 1meg
+let c255 = imag(-i(vsump))/(2*pi*1e6)*1e12
+let csum_w255_pf = c255
+echo "csum_w255_pf = $&csum_w255_pf"
 .endc
 .end
