@@ -5,6 +5,7 @@
 .include ../cells/mul_top.spice
 .include inc/bench_io.inc
 .include inc/weight_logic.inc
+.include inc/op_guess.inc
 .param vdd=3.3 vdd_logic=1.2
 .option method=gear reltol=1e-4
 

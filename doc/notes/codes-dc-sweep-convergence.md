@@ -1,24 +1,43 @@
-# codes: the 511-weight DC sweep took too long, and timed out at ss_cold
+# codes: the 511-weight DC sweep is slow, and timed out at ss_cold
 
-**Seen.** The first whole signoff run (all corners and 30 mismatch samples) spent 41 minutes
-in its spec checks. Most of that time went to the `codes` bench. Its nested `.dc` sweep took
-about 4 minutes at tt, and some mismatch samples took 16 minutes or more. At ss_cold it had not
-finished after the 30-minute limit. The operating point also failed on its own: gmin stepping,
-source stepping and the transient fallback all failed in the whole circuit.
+**Seen.** The first whole signoff run (every corner, 30 mismatch samples) spent 41 minutes on its
+spec checks, most of it in the `codes` bench:
 
-**Cause.** Three things:
-- **The drivers' latches.** A DC solve of one ratioed-latch flip took ngspice about 24 Newton
-  iterations at tt and about 140 at ss -40 C, often with a fall-back to gmin stepping. The
-  pull-downs (4u) sank only 2.3x the cross pmos's current there, so the solve crossed a long,
-  strongly regenerative region. The analog blocks alone needed 5 iterations a point.
-- **Sweep order.** Weight was the inner sweep, so every latch flipped twice per weight.
-- **Starting point.** Without a good initial guess the first point began with the transmission
-  gates off, which left the ladders floating (singular matrix).
+- its nested `.dc` sweep took about 4 minutes at tt;
+- it took 10 to 16 minutes in several mismatch samples;
+- at ss_cold it had not finished within the run's time limit;
+- the operating point of the whole circuit failed on its own: gmin stepping, source stepping and
+  the transient fallback all failed.
 
-**Fix.**
-- The weight drivers' pull-downs went to 12u: about 7x the pmos at that corner, and 17 iterations
-  a flip at both tt and ss -40 C (scratch: one driver, 100 flips).
-- The sweep now has the input inside and the weight outside, so the latches flip 511 times.
-- mul_top carries `.nodeset` initial guesses for the op-amp's nodes, the outputs and the summing
-  nodes.
-- `rshunt`, tried as a convergence aid, was dropped: it doubled the iterations.
+**Cause, as far as it was traced.** The numbers below are Newton iterations, counted with
+`rusage` in scratch decks:
+
+- The drivers' ratioed latches. With 4u pull-downs, one latch flip took about 24 iterations at
+  tt and about 140 at ss -40 C. Those pull-downs sank only 2.3x the cross pmos's current there.
+- Sweep order. The weight was the inner sweep, so every latch flipped twice per weight.
+- Drivers and op-amp together. Each alone is quick: the analog blocks with ideal gate sources
+  take 5 iterations a point at every corner and in mismatch samples, and the drivers alone about
+  20. Together, some corners and some mismatch samples fall into a regime of 100 to 1000
+  iterations a point, with gmin stepping at many points. Which cases do this changed with small
+  details: initial guesses, `rshunt`, and which sign the weight had. No single cause was found:
+  - it was not the kit buffers, the drivers' MIM caps, the 0.5 Ohm supply wiring, reltol or gmin;
+  - `itl2` up to 400 did not help;
+  - `.nodeset` guesses in mul_top helped at tt and in the samples but made ss_cold slow, because
+    ngspice applies them again at each point of a `.dc`;
+  - transient stepping of the weights was no quicker: at ss_cold about 250 time points per weight
+    change.
+
+**Fix so far.**
+- The weight drivers' pull-downs are now 12u: about 7x the pmos's current at ss -40 C, and 17
+  iterations a flip at both tt and ss -40 C.
+- The input is now the inner sweep and the weight the outer one, so the latches flip 511 times.
+- The `.nodeset` guesses were taken out of mul_top. They now sit in `benches/inc/op_guess.inc`,
+  which only the benches that start awake from an operating point include; `codes` does not.
+  Without them the operating point of `step` failed at tt.
+- Every run carries `rshunt` (1 TOhm, in the configuration's `[spice]` options). Without it a
+  start-up transient at ss_cold stopped with "timestep too small" while vdd ramped.
+- The bench may run for up to 60 minutes.
+
+At tt a sweep now takes about a minute. The slow regime is still open: in some mismatch samples
+and at some corners a sweep still takes 10 minutes or more, and that sets CI's run time. The
+project's own list says so (`signoff/pending`, row ci-time).
