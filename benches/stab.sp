@@ -30,7 +30,13 @@ Vcode code 0 dc {wt}
 Vinp inp_s vcm_s dc 0
 Vinn inn_s vcm_s dc 0
 
-xtop inp inn outp outn oap oan vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0 vdd vdd_logic 0 mul_top_split
+* the multiplier with its op-amp outputs brought out, one level down as in mul_top, so that inner
+* node names are the same as in the other benches
+.subckt stab_dut inp inn outp outn oap oan vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0 vdd vdd_logic vss
+xsplit inp inn outp outn oap oan vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0 vdd vdd_logic vss
++ mul_top_split
+.ends stab_dut
+xtop inp inn outp outn oap oan vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0 vdd vdd_logic 0 stab_dut
 * the probes: series voltage sources op-amp side (oap, oan) to load side (outp, outn), and shunt
 * current sources into the load side
 Vxp outp oap dc 0 ac {vi}
@@ -98,7 +104,7 @@ alterparam cm_ac=1
 alterparam wt=0
 reset
 ac dec 20 10k 3g
-let tc = v(xtop.xota.vcms)/(v(vcm) - v(xtop.xota.vcms))
+let tc = v(xtop.xsplit.xota.vcms)/(v(vcm) - v(xtop.xsplit.xota.vcms))
 let tcmag = db(tc)
 let tcph = cph(tc)*180/pi
 meas ac fcm0 when tcmag=0 fall=1
@@ -108,7 +114,7 @@ set pc = "$curplot"
 alterparam wt=255
 reset
 ac dec 20 10k 3g
-let tc = v(xtop.xota.vcms)/(v(vcm) - v(xtop.xota.vcms))
+let tc = v(xtop.xsplit.xota.vcms)/(v(vcm) - v(xtop.xsplit.xota.vcms))
 let tcmag = db(tc)
 let tcph = cph(tc)*180/pi
 meas ac fcm255 when tcmag=0 fall=1

@@ -13,6 +13,10 @@
 .include inc/weight_logic.inc
 .param vdd=3.3 vdd_logic=1.2 wt=0 t_vdd=1n t_vdl=0.5u vdl_on=1 t_drop=100u
 .option method=gear reltol=1e-4
+* 1 TOhm from every node to ground: while the supplies ramp, ladder nodes float behind transmission
+* gates that are off (without it the ramp stopped with "timestep too small" at ss_cold);
+* 1.65 V / 1 TOhm = 1.65 pA, against 125 uA of leg current or nA of sleep current
+.option rshunt=1e12
 
 * each supply: a 1 us ramp starting at its own time; vdd_logic can be held off (vdl_on = 0) or
 * ramped down again at t_drop

@@ -10,6 +10,10 @@
 .include inc/op_guess.inc
 .param vdd=3.3 vdd_logic=1.2
 .option method=gear reltol=1e-4
+* 1 TOhm from every node to ground: with the weight at 0 the ladders' nodes hang behind
+* transmission gates that the first Newton iterations see off; without it the operating point at tt
+* failed (gmin stepping, source stepping and the transient fallback). 1.65 pA against 125 uA.
+.option rshunt=1e12
 
 Vdd vdd_s 0 {vdd}
 Vdl vdl_s 0 {vdd_logic}

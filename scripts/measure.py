@@ -87,12 +87,29 @@ def dnl(y):
     return float(steps[k]), k - 255
 
 
+NEGATIVE_ZERO = -0.5   # the code value of s = 1, m = 0 in the code sweep
+
+
 def codes(table, vdd):
-    """Figures of the code sweep: every weight -255..255 at vin = -1 V and +1 V, in any order."""
+    """Figures of the code sweep: every weight -255..255 at vin = -1 V and +1 V, in any order, and
+    negative zero (code -0.5) at both inputs, whose driver levels are checked and which is left out
+    of the transfer."""
     code, vin = column(table, "v(code)"), column(table, "v(vind)")
     outp, outn = column(table, "v(outp)"), column(table, "v(outn)")
-    if len(vin) != 1022:
-        raise MeasureError(f"the sweep has {len(vin)} points, not 2 x 511")
+    negz = np.abs(code - NEGATIVE_ZERO) < 1e-6
+    if np.count_nonzero(negz) != 2 or len(vin) != 1024:
+        raise MeasureError(f"the sweep has {len(vin)} points, {np.count_nonzero(negz)} at negative zero, not 2 x 512 with 2")
+    levels_all = {}
+    for name in ("sgn", "sgnb", "en3", "en3b") + tuple(f"b{k}" for k in range(8)) + tuple(f"bb{k}" for k in range(8)):
+        levels_all[name] = column(table, f"v(xtop.xsplit.{name})")
+    for i in np.nonzero(negz)[0]:
+        want = {"sgn": 1, "sgnb": 0, "en3": 1, "en3b": 0} | {f"b{k}": 0 for k in range(8)} | {f"bb{k}": 1 for k in range(8)}
+        if any(abs(levels_all[name][i] - level * vdd) > 0.1 * vdd for name, level in want.items()):
+            return {"bad_points": 1}, [(0, int(round(vin[i])), "negative zero")]
+    keep = ~negz
+    table = {name: values[keep] for name, values in table.items()}
+    code, vin = code[keep], vin[keep]
+    outp, outn = outp[keep], outn[keep]
     w, v = np.rint(code).astype(int), np.rint(vin).astype(int)
     if np.max(np.abs(code - w)) > 1e-6 or np.max(np.abs(vin - v)) > 1e-6:
         raise MeasureError("a weight or an input of the sweep is not a whole number")

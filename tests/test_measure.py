@@ -91,6 +91,13 @@ def code_table(vdd=3.3, gain=1.0, spoil=None, interleaved=True):
         bit = ((m >> k) & 1).astype(float)
         table[f"v(xtop.xsplit.b{k})"] = bit * vdd
         table[f"v(xtop.xsplit.bb{k})"] = (1 - bit) * vdd
+    # negative zero (code -0.5: s = 1, m = 0) at both inputs, as the deck sweeps it between -1 and 0
+    for vin in (-1.0, 1.0):
+        row = {"v-sweep": vin, "v(code)": -0.5, "v(vind)": vin, "v(outp)": 1.65, "v(outn)": 1.65,
+               "v(xtop.xsplit.sgn)": vdd, "v(xtop.xsplit.sgnb)": 0.0, "v(xtop.xsplit.en3)": vdd, "v(xtop.xsplit.en3b)": 0.0}
+        row |= {f"v(xtop.xsplit.b{k})": 0.0 for k in range(8)} | {f"v(xtop.xsplit.bb{k})": vdd for k in range(8)}
+        for name in table:
+            table[name] = np.append(table[name], row[name])
     if spoil:
         spoil(table)
     return table
@@ -318,3 +325,21 @@ def test_worst_points_refuses_a_garbled_curve(tmp_path):
         measure.worst_points(str(path))
     with pytest.raises(measure.MeasureError):
         measure.worst_points(str(tmp_path / "none.csv"))
+
+
+def test_codes_checks_the_drivers_at_negative_zero():
+    def spoil(table):
+        at = np.nonzero(table["v(code)"] == -0.5)[0][0]
+        table["v(xtop.xsplit.sgn)"][at] = 0.0            # sign selector not switched at negative zero
+    figures, bad = measure.codes(code_table(spoil=spoil), 3.3)
+    assert figures["bad_points"] == 1
+    assert bad[0][2] == "negative zero"
+
+
+def test_codes_refuses_a_sweep_without_negative_zero():
+    def spoil(table):
+        keep = table["v(code)"] != -0.5
+        for name in table:
+            table[name] = table[name][keep]
+    with pytest.raises(measure.MeasureError):
+        measure.codes(code_table(spoil=spoil), 3.3)

@@ -3,16 +3,18 @@
 * s (1 for w < 0) and m7..m0 (|w|, m7 the MSB) at the level of the logic supply source, and each
 * line reaches the multiplier through 1 kOhm and 0.2 pF (a real source edge, about 0.45 ns 10-90%)
 * and a kit buffer sg13g2_buf_2 on vdd_logic. All nine bits change on one edge of code.
-* In a .dc sweep of code, each point is decoded exactly (code steps by whole numbers).
-Bd_s  d_s  0 V = v(vdl_s) * (v(code) < -0.5 ? 1 : 0)
-Bd_7  d_7  0 V = v(vdl_s) * (floor((abs(v(code))+0.5)/128) - 2*floor((abs(v(code))+0.5)/256))
-Bd_6  d_6  0 V = v(vdl_s) * (floor((abs(v(code))+0.5)/64)  - 2*floor((abs(v(code))+0.5)/128))
-Bd_5  d_5  0 V = v(vdl_s) * (floor((abs(v(code))+0.5)/32)  - 2*floor((abs(v(code))+0.5)/64))
-Bd_4  d_4  0 V = v(vdl_s) * (floor((abs(v(code))+0.5)/16)  - 2*floor((abs(v(code))+0.5)/32))
-Bd_3  d_3  0 V = v(vdl_s) * (floor((abs(v(code))+0.5)/8)   - 2*floor((abs(v(code))+0.5)/16))
-Bd_2  d_2  0 V = v(vdl_s) * (floor((abs(v(code))+0.5)/4)   - 2*floor((abs(v(code))+0.5)/8))
-Bd_1  d_1  0 V = v(vdl_s) * (floor((abs(v(code))+0.5)/2)   - 2*floor((abs(v(code))+0.5)/4))
-Bd_0  d_0  0 V = v(vdl_s) * (floor((abs(v(code))+0.5)/1)   - 2*floor((abs(v(code))+0.5)/2))
+* In a .dc sweep of code, each point is decoded exactly (code steps by whole numbers). The value
+* -0.5 stands for "negative zero", s = 1 with m = 0, a state the hardware has: the code sweep passes
+* through it so that the sign and the magnitude never change at the same point.
+Bd_s  d_s  0 V = v(vdl_s) * (v(code) < -0.25 ? 1 : 0)
+Bd_7  d_7  0 V = v(vdl_s) * (floor((abs(v(code))+0.25)/128) - 2*floor((abs(v(code))+0.25)/256))
+Bd_6  d_6  0 V = v(vdl_s) * (floor((abs(v(code))+0.25)/64)  - 2*floor((abs(v(code))+0.25)/128))
+Bd_5  d_5  0 V = v(vdl_s) * (floor((abs(v(code))+0.25)/32)  - 2*floor((abs(v(code))+0.25)/64))
+Bd_4  d_4  0 V = v(vdl_s) * (floor((abs(v(code))+0.25)/16)  - 2*floor((abs(v(code))+0.25)/32))
+Bd_3  d_3  0 V = v(vdl_s) * (floor((abs(v(code))+0.25)/8)   - 2*floor((abs(v(code))+0.25)/16))
+Bd_2  d_2  0 V = v(vdl_s) * (floor((abs(v(code))+0.25)/4)   - 2*floor((abs(v(code))+0.25)/8))
+Bd_1  d_1  0 V = v(vdl_s) * (floor((abs(v(code))+0.25)/2)   - 2*floor((abs(v(code))+0.25)/4))
+Bd_0  d_0  0 V = v(vdl_s) * (floor((abs(v(code))+0.25)/1)   - 2*floor((abs(v(code))+0.25)/2))
 Bd_en d_en 0 V = v(vdl_s) * (v(enq) > 0.5 ? 1 : 0)
 Rd_s  d_s  r_s  1k
 Rd_7  d_7  r_7  1k

@@ -9,7 +9,8 @@ to 85 C. The circuit is an inverting summer with two R-2R ladders in its input. 
 its termination and the feedback resistor carries one identical transmission gate, and that
 gate's on-resistance is subtracted from the leg's rppd, so the legs track over corners. The sign
 selector's on-resistance comes out of the first series resistor in the same way. Between bursts
-the multiplier sleeps, drawing nanoamps, and it wakes in under 100 ns.
+the multiplier sleeps, drawing nanoamps, and it wakes in 63 ns at typical and 122 ns at worst
+(schematic).
 
 The status is a first cut, whole on transistors (schematic). Every block is hand-written SPICE,
 and the multiplier works at typical: every locked row is met there. The corners, the layout of the
@@ -56,7 +57,45 @@ marked "extracted core" pass on the schematic only, and stay open under `mul_cor
 The figures at the other corners and the open rows are in `signoff/pending` and in
 [doc/review.md](doc/review.md).
 
-RESULTS_TABLE
+| row | limit | tt figure | worst over the corners run | met |
+|---|---|---|---|---|
+| function_tt: product error, weights of both signs, +-1 V | <= 1 % FS at tt | 0.168 % FS | (tt only) | yes |
+| function: the same at every corner | <= 1 % FS | 0.168 % FS | 0.218 % FS (ff_cold) | yes |
+| code_error: all 511 weights, +-1 V DC, extracted core | <= 0.5 % FS | 0.175 % FS | 0.108..0.218 % FS at ss_hot and ff_cold (first whole run); ss_cold not yet finished | at tt; schematic only (core not drawn) |
+| dnl: every mismatch sample, tt | >= -0.5 LSB | -0.028 LSB (nominal) | DNL_SAMPLES | DNL_MET |
+| bandwidth: -3 dB at w = 255, 2 pF, extracted core | >= 20 MHz | 32.6 MHz | 25.8 MHz (ss_hot) | yes; schematic only (core not drawn) |
+| thd: 5 MHz, 2 Vpp, w = 255 | <= -46 dBc | -70.8 dBc | -63.2 dBc (ss_hot) | yes |
+| settling: 0 -> +128 to 0.5 % FS | <= 100 ns | 25.5 ns | 28.7 ns (ss_hot) | yes |
+| wake: enable to 1 % FS, w = 255 and 0 | <= 300 ns | 63 ns | 122 ns (ss_cold, w = 0) | yes |
+| power: awake, both supplies, tt | <= 11 mW | 6.65 mW | (tt only) | yes |
+| stability_dm: phase margin, w = 0 and 255 | >= 45 deg | 61.7 deg | 59.1 deg (ff_cold) | yes |
+| stability_cm: phase margin of the CMFB loop | >= 45 deg | 58.0 deg | 54.2 deg (ff_cold) | yes |
+| startup: supplies in either order, w = 0 and 255 | <= 2 us | 1.50 us | 1.50 us (every corner; the second supply is up at 1.5 us) | yes |
+| model_agreement | <= 0.2 % FS | not built | | no (pending) |
+| noise (stretch): 20 MHz, w = 255 | <= 120 uVrms | 118.1 uVrms | 135.9 uVrms (ss_hot) | at tt only (stretch, gates nothing) |
+| sleep_current (stretch): ff, 85 C | <= 2 uA | 0.002 uA | 0.138 uA (ff_cold at 85 C) | yes |
+| loader_bench, loader_reset, loader_setup_slack, loader_hold_slack, loader_route | 0 failures, 0 unknowns, >= 0 ns, 0 violations | not built | | no (pending) |
+
+Runs:
+- The tt figures come from `signoff sim signoff/multiplier.toml BENCH --corner tt` on this
+  version, one run for each bench; for codes the run also had `--samples 0`.
+- The other corners (ss_hot, ss_cold, ff_cold, and ff at 85 C for the sleep current) come from
+  `signoff sim signoff/multiplier.toml func ac thd step wake stab startup noise ron`, run over
+  every corner.
+- The code_error figures at ss_hot and ff_cold come from the first whole
+  `signoff run signoff/multiplier.toml`. That was before the weight drivers' pull-downs were
+  widened; the change does not move a DC figure.
+- DNL_RUN
+- Every figure is from the schematic. No layout exists yet.
+
+The project also adds rows of its own (`signoff/multiplier.toml`):
+- the driver rail check of the code sweep;
+- start-up and wake at weight 0, where each output must reach VCM and not only their difference;
+- en3 and the vdd current without vdd_logic (R7);
+- the leg transmission gate's on-resistance.
+
+All of these are met at every corner that was run.
+
 
 ## Use
 

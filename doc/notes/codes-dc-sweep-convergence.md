@@ -34,10 +34,17 @@ spec checks, most of it in the `codes` bench:
 - The `.nodeset` guesses were taken out of mul_top. They now sit in `benches/inc/op_guess.inc`,
   which only the benches that start awake from an operating point include; `codes` does not.
   Without them the operating point of `step` failed at tt.
-- Every run carries `rshunt` (1 TOhm, in the configuration's `[spice]` options). Without it a
-  start-up transient at ss_cold stopped with "timestep too small" while vdd ramped.
+- The `startup` deck carries `rshunt` (1 TOhm). Without it a start-up transient at ss_cold
+  stopped with "timestep too small" while vdd ramped. It is not a global option: with it,
+  the operating point of `stab` failed at ss_hot, and with the guesses in `stab` too, at
+  ss_cold.
+- The sweep stops at negative zero (s = 1, m = 0) between -1 and 0, so the sign selector's
+  drivers and the magnitude's never switch at the same point. In one mismatch sample of the
+  whole run, the step from -1 to 0 was the point where every fallback failed.
 - The bench may run for up to 60 minutes.
 
 At tt a sweep now takes about a minute. The slow regime is still open: in some mismatch samples
-and at some corners a sweep still takes 10 minutes or more, and that sets CI's run time. The
-project's own list says so (`signoff/pending`, row ci-time).
+and at some corners a sweep still takes 10 minutes or more, and that sets CI's run time (about
+30 minutes for the whole run on 8 cores). The operating point of the whole circuit is fragile in
+general: which benches need which aid changed from corner to corner. The project's own list says
+so (`signoff/pending`, row ci-time).

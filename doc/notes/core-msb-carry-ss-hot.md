@@ -23,8 +23,13 @@ current into its own leg, so the MSB leg weighs less than the sum of legs 6..0 a
 MSB carry shrinks. The sign selector's tracking (R5) cancels the gain error at m = 255 but cannot
 touch the ratio between legs. At ff_cold the legs are short by 12.6 Ohm and the step grows instead.
 
-**Fix.** None applied in the first cut; choices for the lead:
+**Fix.** Not applied yet; the corners are closed in the next piece of work. The whole-circuit
+bench `codes` confirms the step: -0.507 LSB at the -128/-127 carry at ss_hot (first whole run).
+Options:
 - a lower Ron: the step scales with Ron's corner spread (about -0.52 LSB x Ron/39 Ohm), but
   C_sum at m = 255 (3.31 pF at tt for 38.95 Ohm) grows as 1/Ron against its 4.0 pF budget;
-- the DNL row is at tt only and the code-error row holds, so the plan can stand if that is
-  accepted, with the step recorded as a corner figure.
+- an always-on TG of half the leg's Ron in each series R arm (its rppd shortened by the same
+  amount), so that every element of the ladder tracks; those TGs see part of the signal swing, so
+  they need both halves, as the sign selector's do;
+- or leave it: the DNL row is held at tt only and the code-error row holds, and the step stays
+  recorded as a corner figure.
