@@ -15,6 +15,11 @@
 .include inc/weight_logic.inc
 .param vdd=3.3 vdd_logic=1.2
 .option method=gear reltol=1e-4
+* 1 TOhm from every node to ground: the first point's operating point starts with every driver
+* output unknown, so the ladders' nodes float behind off transmission gates; without it that
+* operating point failed at tt (gmin stepping, source stepping and the transient fallback).
+* 1.65 V / 1 TOhm = 1.65 pA against 125 uA of leg current moves no figure.
+.option rshunt=1e12
 
 Vdd vdd_s 0 {vdd}
 Vdl vdl_s 0 {vdd_logic}

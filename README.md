@@ -49,13 +49,12 @@ positive.
 
 ## Results
 
-The locked rows of the specification, at the typical corner (tt: 3.3 V, 1.2 V, 27 C). Every
-figure below comes from the **schematic** (all blocks as transistors, with estimated wire loads)
-and was made by the run `signoff run signoff/multiplier.toml`, whose report is
-build/signoff/multiplier/report.json. Nothing here is from an extracted layout yet: the rows
-marked "extracted core" pass on the schematic only, and stay open under `mul_core-layout`.
-The figures at the other corners and the open rows are in `signoff/pending` and in
-[doc/review.md](doc/review.md).
+The locked rows of the specification, at the typical corner (tt: 3.3 V, 1.2 V, 27 C) and at the
+worst of the corners that were run. Every figure comes from the **schematic**: all blocks are
+transistors, with estimated wire loads. The runs that made them are listed under the table.
+Nothing here is from an extracted layout yet. The rows marked "extracted core" pass on the
+schematic only, and stay open under `mul_core-layout`. The review table
+([doc/review.md](doc/review.md)) gives more figures; `signoff/pending` gives what is open.
 
 | row | limit | tt figure | worst over the corners run | met |
 |---|---|---|---|---|

@@ -34,7 +34,9 @@ spec checks, most of it in the `codes` bench:
 - The `.nodeset` guesses were taken out of mul_top. They now sit in `benches/inc/op_guess.inc`,
   which only the benches that start awake from an operating point include; `codes` does not.
   Without them the operating point of `step` failed at tt.
-- The `startup` deck carries `rshunt` (1 TOhm). Without it a start-up transient at ss_cold
+- The `codes` deck carries `rshunt` (1 TOhm); without it the first operating point failed at tt.
+  So do `step` (its operating point at tt) and `startup`.
+- In `startup`, without it a start-up transient at ss_cold
   stopped with "timestep too small" while vdd ramped. It is not a global option: with it,
   the operating point of `stab` failed at ss_hot, and with the guesses in `stab` too, at
   ss_cold.
