@@ -60,8 +60,8 @@ schematic only, and stay open under `mul_core-layout`. The review table
 |---|---|---|---|---|
 | function_tt: product error, weights of both signs, +-1 V | <= 1 % FS at tt | 0.168 % FS | (tt only) | yes |
 | function: the same at every corner | <= 1 % FS | 0.168 % FS | 0.218 % FS (ff_cold) | yes |
-| code_error: all 511 weights, +-1 V DC, extracted core | <= 0.5 % FS | 0.175 % FS | 0.108..0.218 % FS at ss_hot and ff_cold (first whole run); ss_cold not yet finished | at tt; schematic only (core not drawn) |
-| dnl: every mismatch sample, tt | >= -0.5 LSB | -0.028 LSB (nominal) | DNL_SAMPLES | DNL_MET |
+| code_error: all 511 weights, +-1 V DC, extracted core | <= 0.5 % FS | 0.175 % FS | 0.218 % FS (ff_cold; first whole run); 0.136 % FS at ss_cold, 0.108 % FS at ss_hot | yes; schematic only (core not drawn) |
+| dnl: every mismatch sample, tt | >= -0.5 LSB | -0.028 LSB (nominal) | -0.33 LSB (sample 6; every sample that finished) | yes in those; all 30 are judged by CI |
 | bandwidth: -3 dB at w = 255, 2 pF, extracted core | >= 20 MHz | 32.6 MHz | 25.8 MHz (ss_hot) | yes; schematic only (core not drawn) |
 | thd: 5 MHz, 2 Vpp, w = 255 | <= -46 dBc | -70.8 dBc | -63.2 dBc (ss_hot) | yes |
 | settling: 0 -> +128 to 0.5 % FS | <= 100 ns | 25.5 ns | 28.7 ns (ss_hot) | yes |
@@ -75,16 +75,19 @@ schematic only, and stay open under `mul_core-layout`. The review table
 | sleep_current (stretch): ff, 85 C | <= 2 uA | 0.002 uA | 0.138 uA (ff_cold at 85 C) | yes |
 | loader_bench, loader_reset, loader_setup_slack, loader_hold_slack, loader_route | 0 failures, 0 unknowns, >= 0 ns, 0 violations | not built | | no (pending) |
 
-Runs:
-- The tt figures come from `signoff sim signoff/multiplier.toml BENCH --corner tt` on this
-  version, one run for each bench; for codes the run also had `--samples 0`.
+Runs (all on the circuits of this version; the last commits changed only the benches'
+convergence aids):
+- The tt figures come from `signoff sim signoff/multiplier.toml BENCH --corner tt`, one run for
+  each bench; for codes the run also had `--samples 0`.
 - The other corners (ss_hot, ss_cold, ff_cold, and ff at 85 C for the sleep current) come from
   `signoff sim signoff/multiplier.toml func ac thd step wake stab startup noise ron`, run over
   every corner.
 - The code_error figures at ss_hot and ff_cold come from the first whole
   `signoff run signoff/multiplier.toml`. That was before the weight drivers' pull-downs were
   widened; the change does not move a DC figure.
-- DNL_RUN
+- The code_error figure at ss_cold comes from a clean-clone `.ci/run` that was stopped before it
+  ended.
+- The DNL samples come from the whole runs; the samples listed are those that finished.
 - Every figure is from the schematic. No layout exists yet.
 
 The project also adds rows of its own (`signoff/multiplier.toml`):

@@ -32,8 +32,9 @@ spec checks, most of it in the `codes` bench:
   iterations a flip at both tt and ss -40 C.
 - The input is now the inner sweep and the weight the outer one, so the latches flip 511 times.
 - The `.nodeset` guesses were taken out of mul_top. They now sit in `benches/inc/op_guess.inc`,
-  which only the benches that start awake from an operating point include; `codes` does not.
-  Without them the operating point of `step` failed at tt.
+  which func, ac, thd, step and noise include. `codes` does not, and neither does `stab`,
+  whose operating point failed with them at ss_cold. Without them the operating point of `step`
+  failed at tt.
 - The `codes` deck carries `rshunt` (1 TOhm); without it the first operating point failed at tt.
   So do `step` (its operating point at tt) and `startup`.
 - In `startup`, without it a start-up transient at ss_cold
