@@ -99,39 +99,30 @@ def codes(table, vdd):
     negz = np.abs(code - NEGATIVE_ZERO) < 1e-6
     if np.count_nonzero(negz) != 2 or len(vin) != 1024:
         raise MeasureError(f"the sweep has {len(vin)} points, {np.count_nonzero(negz)} at negative zero, not 2 x 512 with 2")
-    levels_all = {}
-    for name in ("sgn", "sgnb", "en3", "en3b") + tuple(f"b{k}" for k in range(8)) + tuple(f"bb{k}" for k in range(8)):
-        levels_all[name] = column(table, f"v(xtop.xsplit.{name})")
-    for i in np.nonzero(negz)[0]:
-        want = {"sgn": 1, "sgnb": 0, "en3": 1, "en3b": 0} | {f"b{k}": 0 for k in range(8)} | {f"bb{k}": 1 for k in range(8)}
-        if any(abs(levels_all[name][i] - level * vdd) > 0.1 * vdd for name, level in want.items()):
-            return {"bad_points": 1}, [(0, int(round(vin[i])), "negative zero")]
-    keep = ~negz
-    table = {name: values[keep] for name, values in table.items()}
-    code, vin = code[keep], vin[keep]
-    outp, outn = outp[keep], outn[keep]
     w, v = np.rint(code).astype(int), np.rint(vin).astype(int)
-    if np.max(np.abs(code - w)) > 1e-6 or np.max(np.abs(vin - v)) > 1e-6:
+    if np.max(np.abs(code - w)[~negz]) > 1e-6 or np.max(np.abs(vin - v)) > 1e-6:
         raise MeasureError("a weight or an input of the sweep is not a whole number")
-    points = set(zip(w.tolist(), v.tolist()))
+    points = set(zip(w[~negz].tolist(), v[~negz].tolist()))
     if len(points) != 1022 or points != {(a, b) for a in range(-255, 256) for b in (-1, 1)}:
         raise MeasureError("the sweep does not hold each weight -255..255 once at vin = -1 V and once at +1 V")
-    # every driver output on its rail and in the state that the weight asks for
+    # every driver output on its rail and in the state that the point asks for
     lines = {"sgn": lambda s, m: s, "sgnb": lambda s, m: 1 - s, "en3": lambda s, m: 1, "en3b": lambda s, m: 0}
     for k in range(8):
         lines[f"b{k}"] = lambda s, m, k=k: m[7 - k]
         lines[f"bb{k}"] = lambda s, m, k=k: 1 - m[7 - k]
     levels = {name: column(table, f"v(xtop.xsplit.{name})") for name in lines}
     bad = []
-    for i, code in enumerate(w):
-        s, m = weight_bits(code)
+    for i, weight in enumerate(w):
+        s, m = (1, [0] * 8) if negz[i] else weight_bits(weight)
         for name, want in lines.items():
             if abs(levels[name][i] - want(s, m) * vdd) > 0.1 * vdd:
-                bad.append((int(code), int(v[i]), name))
+                bad.append((int(weight), int(v[i]), "negative zero" if negz[i] else name))
                 break
     out = {"bad_points": len(bad)}
     if bad:
         return out, bad
+    keep = ~negz
+    w, v, outp, outn = w[keep], v[keep], outp[keep], outn[keep]
     y = outp - outn
     ideal = w / 256 * v
     err = np.abs(y - ideal) / FS * 100
