@@ -15,11 +15,11 @@
 .include inc/weight_logic.inc
 .param vdd=3.3 vdd_logic=1.2
 .option method=gear reltol=1e-4
-* 1 TOhm from every node to ground: the first point's operating point starts with every driver
+* 10 TOhm from every node to ground: the first point's operating point starts with every driver
 * output unknown, so the ladders' nodes float behind off transmission gates; without it that
-* operating point failed at tt (gmin stepping, source stepping and the transient fallback).
-* 1.65 V / 1 TOhm = 1.65 pA against 125 uA of leg current moves no figure.
-.option rshunt=1e12
+* operating point failed at tt (gmin stepping, source stepping and the transient fallback), and
+* with 1 TOhm the sweep failed at ss_cold. 1.65 V / 10 TOhm = 0.17 pA moves no figure.
+.option rshunt=1e13
 
 Vdd vdd_s 0 {vdd}
 Vdl vdl_s 0 {vdd_logic}

@@ -35,7 +35,8 @@ spec checks, most of it in the `codes` bench:
   which func, ac, thd, step and noise include. `codes` does not, and neither does `stab`,
   whose operating point failed with them at ss_cold. Without them the operating point of `step`
   failed at tt.
-- The `codes` deck carries `rshunt` (1 TOhm); without it the first operating point failed at tt.
+- The `codes` deck carries `rshunt` (10 TOhm). Without it the first operating point failed at tt;
+  with 1 TOhm the sweep stopped at ss_cold, at the step from -1 to negative zero.
   So do `step` (its operating point at tt) and `startup`.
 - In `startup`, without it a start-up transient at ss_cold
   stopped with "timestep too small" while vdd ramped. It is not a global option: with it,
