@@ -61,7 +61,7 @@ schematic only, and stay open under `mul_core-layout`. The review table
 | function_tt: product error, weights of both signs, +-1 V | <= 1 % FS at tt | 0.168 % FS | (tt only) | yes |
 | function: the same at every corner | <= 1 % FS | 0.168 % FS | 0.218 % FS (ff_cold) | yes |
 | code_error: all 511 weights, +-1 V DC, extracted core | <= 0.5 % FS | 0.175 % FS | 0.218 % FS (ff_cold; first whole run); 0.136 % FS at ss_cold, 0.108 % FS at ss_hot | yes; schematic only (core not drawn) |
-| dnl: every mismatch sample, tt | >= -0.5 LSB | -0.028 LSB (nominal) | -0.33 LSB (sample 6; every sample that finished) | yes in those; all 30 are judged by CI |
+| dnl: every mismatch sample, tt | >= -0.5 LSB | -0.028 LSB (nominal) | -0.46 LSB (sample 27, at the 127/128 carry); -0.33 LSB in samples 6 and 8 | yes in every sample run; all 30 are judged by CI |
 | bandwidth: -3 dB at w = 255, 2 pF, extracted core | >= 20 MHz | 32.6 MHz | 25.8 MHz (ss_hot) | yes; schematic only (core not drawn) |
 | thd: 5 MHz, 2 Vpp, w = 255 | <= -46 dBc | -70.8 dBc | -63.2 dBc (ss_hot) | yes |
 | settling: 0 -> +128 to 0.5 % FS | <= 100 ns | 25.5 ns | 28.7 ns (ss_hot) | yes |
@@ -88,6 +88,8 @@ convergence aids):
 - The code_error figure at ss_cold comes from a clean-clone `.ci/run` that was stopped before it
   ended.
 - The DNL samples come from the whole runs; the samples listed are those that finished.
+  Sample 27 with the final codes deck comes from a scratch run of the deck that signoff wrote,
+  with that sample's seed.
 - Every figure is from the schematic. No layout exists yet.
 
 The project also adds rows of its own (`signoff/multiplier.toml`):

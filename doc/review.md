@@ -9,7 +9,7 @@ is 3.3 V, 1.2 V, 27 C. The other corners are ss_hot (2.97 V, 1.08 V, 85 C), ss_c
 
 | finding | run or test that answers it | result |
 |---|---|---|
-| R1 op-amp offset breaks DNL at the zero crossing and the MSB carry | `codes` with 30 mismatch samples at tt; the op-amp's sigma(Vos) from its design decks (20 fixed seeds) | In the mismatch samples that finished, the worst DNL is -0.33 LSB: sample 6 at the -64/-63 step and sample 8 at -193/-192, both carries of the upper bits. Nominal is -0.028 LSB. Code error in the samples reaches 0.72 % FS. The code_error row is judged on nominal corners only; this comes from op-amp offset times noise gain and from resistor mismatch. The op-amp's sigma(Vos) is 0.87 mV from its design decks, against the 0.8 mV budget (pending, ota-offset-budget). Its input pair is 288 um2 a device, at L = 1 um. | |
+| R1 op-amp offset breaks DNL at the zero crossing and the MSB carry | `codes` with 30 mismatch samples at tt; the op-amp's sigma(Vos) from its design decks (20 fixed seeds) | In the mismatch samples that finished, the worst DNL is -0.46 LSB, in sample 27 at the 127/128 carry: close to the limit. It comes from a scratch run of the final codes deck with that sample's seed. Next come -0.33 LSB in sample 6 (the -64/-63 step) and in sample 8 (-193/-192), both carries of the upper bits. Nominal is -0.028 LSB. Code error in the samples reaches 0.72 % FS. The code_error row is judged on nominal corners only; this comes from op-amp offset times noise gain and from resistor mismatch. The op-amp's sigma(Vos) is 0.87 mV from its design decks, against the 0.8 mV budget (pending, ota-offset-budget). Its input pair is 288 um2 a device, at L = 1 um. | |
 | R2 feedback TG must sit at VCM | `ron` at every corner: ron_fb at VCM and at VCM +-0.5 V; `codes` gain_err_pct | The feedback TG sits at the summing node. At VCM its Ron equals the leg TG's to 0.01 Ohm at every corner: 38.95 Ohm at tt, 70.0 at ss_hot, 43.4 at ss_cold, 22.2 at ff_cold. At VCM +-0.5 V the same TG would read 24.9..132 Ohm at tt and 22..515 Ohm at ss_cold, which is why it does not sit at the output. Gain error: -0.169 % at tt; +0.005 % at ss_hot and -0.219 % at ff_cold (first whole run). |
 | R3 summing-node capacitance at both codes | `ron` (AC probe on the core's summing node, Cf bootstrapped out); `stab` and `ac` at weights 0 and 255, every corner | C_sum in the core is 0.66 pF at w = 0 and 3.32 pF at w = 255 at tt, and 3.20..3.42 pF over the corners. The op-amp's input pair adds about 0.9 pF, so w = 255 carries about 4.2 pF, over the 4.0 pF budget (pending, csum-budget). Differential phase margin at tt is 61.7 deg (w = 0) and 66.0 deg (w = 255); the worst is 59.1 deg at ff_cold. Bandwidth is 25.8 MHz at ss_hot, against the schematic target of 24 MHz. |
 | R4 polarity | `func`, weights +-255 at +-1 V | All four quadrants are right at tt: +255 gives +0.9944 V at +1 V and -0.9944 V at -1 V; -255 gives -0.9944 V and +0.9944 V. Product error is 0.168 % FS at tt and at most 0.218 % FS over the corners. |
