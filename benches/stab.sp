@@ -20,6 +20,7 @@
 .include ../cells/mul_top.spice
 .include inc/bench_io.inc
 .include inc/weight_logic.inc
+.include inc/op_guess.inc
 .param vdd=3.3 vdd_logic=1.2 wt=0 vi=1 ii=0
 .option method=gear reltol=1e-4
 
@@ -46,6 +47,10 @@ Ixn 0 outn dc 0 ac {-ii}
 
 .control
 set num_threads=1
+* last resort of each operating point, after Newton, gmin and source stepping: a transient
+* with the supplies ramped from 0 over 3 us, i.e. the circuit's own power-up (it starts in 1.5 us,
+* row startup), then 7 us to settle; without the ramp this fallback starts from an arbitrary state
+optran 1 1 1 50n 10u 3u
 * weight 0: voltage injection, then current injection
 alterparam wt=0
 alterparam vi=1

@@ -10,3 +10,7 @@ its own, differently loaded switch) both moved.
 **Fix.** Every supply switch is sized by the same W per uA (9u for 50 uA, 55u, 14u, 2 x 132u):
 about 30 mV drop each at tt, equal in every branch, so the pmos mirrors see equal source drops.
 Cost: about 0.7 pF of gate on `en3b` (stated in the cell header for the enable driver).
+
+**Later.** The switches were removed altogether (note ota-sleep-floating-nodes.md): with ibn pulled
+to vdd the mirrors are off anyway, and the nodes between a switch and its mirror had no defined
+level in sleep.
