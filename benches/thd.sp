@@ -6,6 +6,9 @@
 .include inc/bench_io.inc
 .include inc/weight_logic.inc
 .include inc/op_guess.inc
+* weight and enable at the first operating point, for the drivers' guesses
+.param w0=255 en0=1
+.include inc/drv_guess.inc
 .param vdd=3.3 vdd_logic=1.2
 .option method=gear reltol=1e-4
 
@@ -20,10 +23,11 @@ xtop inp inn outp outn vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0 vdd vdd_logic
 
 .control
 set num_threads=1
-* last resort of each operating point, after Newton, gmin and source stepping: a transient
-* with the supplies ramped from 0 over 3 us, i.e. the circuit's own power-up (it starts in 1.5 us,
-* row startup), then 7 us to settle; without the ramp this fallback starts from an arbitrary state
-optran 1 1 1 50n 10u 3u
+* last resort of each operating point, after Newton, gmin and source stepping: a 4 us transient
+* (ngspice starts it with UIC), in steps of at most 5 ns (50 ns stopped with "timestep too
+* small"; a supply ramp ended on a wrong point: doc/notes/codes-dc-sweep-convergence.md). signoff
+* notes each use; the awake benches converge without it from op_guess.inc and drv_guess.inc.
+optran 1 1 1 5n 4u 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

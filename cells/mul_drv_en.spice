@@ -13,7 +13,8 @@
 *            and z stays at vss, so the latch powers up in the sleep state (en3 low) instead of
 *            racing xp1 against xp2.
 * Sleep (in = 0, both supplies up): leakage only.
-* Loads: en3 and en3b go to the power-down switches of mul_ota and mul_bias, about 0.5 pF each.
+* Loads: en3 and en3b go to mul_ota's sleep pull-downs and clamps, its bias pull-up and mul_bias's
+* output switch, well under 0.1 pF each since mul_ota lost its supply switches (sized for 0.5 pF).
 * Junction areas: single finger as = ad = w*0.34u, ps = pd = 2*(w + 0.34u);
 * two fingers (shared drain) as = w*0.34u, ad = w*0.19u, ps = 2*w + 1.36u, pd = w + 0.76u.
 

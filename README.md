@@ -9,12 +9,13 @@ to 85 C. The circuit is an inverting summer with two R-2R ladders in its input. 
 its termination and the feedback resistor carries one identical transmission gate, and that
 gate's on-resistance is subtracted from the leg's rppd, so the legs track over corners. The sign
 selector's on-resistance comes out of the first series resistor in the same way. Between bursts
-the multiplier sleeps, drawing nanoamps, and it wakes in 63 ns at typical and 122 ns at worst
+the multiplier sleeps, drawing nanoamps, and it wakes in 96 ns at typical and 149 ns at worst
 (schematic).
 
 The status is a first cut, whole on transistors (schematic). Every block is hand-written SPICE,
-and the multiplier works at typical: every locked row is met there. The corners, the layout of the
-core, the serial loader, the model and the datasheet are still open; `signoff/pending` lists each one.
+and every locked row that has its part built is met at every corner and in the 30 mismatch samples
+(SIGNOFF OPEN: what fails is on the pending list). The layout of the core, the serial loader, the
+model and the datasheet are still open; `signoff/pending` lists each one.
 
 ## Block diagram
 
@@ -56,41 +57,31 @@ Nothing here is from an extracted layout yet. The rows marked "extracted core" p
 schematic only, and stay open under `mul_core-layout`. The review table
 ([doc/review.md](doc/review.md)) gives more figures; `signoff/pending` gives what is open.
 
-| row | limit | tt figure | worst over the corners run | met |
+| row | limit | tt figure | worst over the corners | met |
 |---|---|---|---|---|
-| function_tt: product error, weights of both signs, +-1 V | <= 1 % FS at tt | 0.168 % FS | (tt only) | yes |
-| function: the same at every corner | <= 1 % FS | 0.168 % FS | 0.218 % FS (ff_cold) | yes |
-| code_error: all 511 weights, +-1 V DC, extracted core | <= 0.5 % FS | 0.175 % FS | 0.218 % FS (ff_cold; first whole run); 0.136 % FS at ss_cold, 0.108 % FS at ss_hot | yes; schematic only (core not drawn) |
-| dnl: every mismatch sample, tt | >= -0.5 LSB | -0.028 LSB (nominal) | -0.46 LSB (sample 27, at the 127/128 carry); -0.33 LSB in samples 6 and 8 | yes in every sample run; all 30 are judged by CI |
-| bandwidth: -3 dB at w = 255, 2 pF, extracted core | >= 20 MHz | 32.6 MHz | 25.8 MHz (ss_hot) | yes; schematic only (core not drawn) |
-| thd: 5 MHz, 2 Vpp, w = 255 | <= -46 dBc | -70.8 dBc | -63.2 dBc (ss_hot) | yes |
-| settling: 0 -> +128 to 0.5 % FS | <= 100 ns | 25.5 ns | 28.7 ns (ss_hot) | yes |
-| wake: enable to 1 % FS, w = 255 and 0 | <= 300 ns | 63 ns | 122 ns (ss_cold, w = 0) | yes |
-| power: awake, both supplies, tt | <= 11 mW | 6.65 mW | (tt only) | yes |
-| stability_dm: phase margin, w = 0 and 255 | >= 45 deg | 61.7 deg | 59.1 deg (ff_cold) | yes |
-| stability_cm: phase margin of the CMFB loop | >= 45 deg | 58.0 deg | 54.2 deg (ff_cold) | yes |
+| function_tt: product error, weights of both signs, +-1 V | <= 1 % FS at tt | 0.156 % FS | (tt only) | yes |
+| function: the same at every corner | <= 1 % FS | 0.156 % FS | 0.203 % FS (ff_cold) | yes |
+| code_error: all 511 weights, +-1 V DC, extracted core | <= 0.5 % FS | 0.160 % FS | 0.203 % FS (ff_cold) | yes; schematic only (core not drawn) |
+| dnl: every mismatch sample, tt | >= -0.5 LSB | -0.021 LSB (nominal) | -0.300 LSB (sample 27 at -128/-127; sample 13, -0.300 at 127/128) | yes, all 30 samples |
+| bandwidth: -3 dB at w = 255, 2 pF, extracted core | >= 20 MHz | 32.7 MHz | 25.9 MHz (ss_hot) | yes; schematic only (core not drawn) |
+| thd: 5 MHz, 2 Vpp, w = 255 | <= -46 dBc | -71.1 dBc | -63.3 dBc (ss_hot) | yes |
+| settling: 0 -> +128 to 0.5 % FS | <= 100 ns | 25.4 ns | 28.1 ns (ss_hot) | yes |
+| wake: enable to 1 % FS, w = 255 and 0 | <= 300 ns | 96 ns | 149 ns (ss_cold, w = 0) | yes |
+| power: awake, both supplies, tt | <= 11 mW | 7.00 mW | (tt only) | yes |
+| stability_dm: phase margin, w = 0 and 255 | >= 45 deg | 61.5 deg | 58.9 deg (ff_cold) | yes |
+| stability_cm: phase margin of the CMFB loop | >= 45 deg | 67.6 deg | 64.6 deg (ff_cold) | yes |
 | startup: supplies in either order, w = 0 and 255 | <= 2 us | 1.50 us | 1.50 us (every corner; the second supply is up at 1.5 us) | yes |
 | model_agreement | <= 0.2 % FS | not built | | no (pending) |
-| noise (stretch): 20 MHz, w = 255 | <= 120 uVrms | 118.1 uVrms | 135.9 uVrms (ss_hot) | at tt only (stretch, gates nothing) |
-| sleep_current (stretch): ff, 85 C | <= 2 uA | 0.002 uA | 0.138 uA (ff_cold at 85 C) | yes |
+| noise (stretch): 20 MHz, w = 255 | <= 120 uVrms | 111.6 uVrms | 128.3 uVrms (ss_hot) | at tt, ss_cold and ff_cold (stretch, gates nothing) |
+| sleep_current (stretch): ff, 85 C | <= 2 uA | 0.023 uA (85 C) | 0.143 uA (ff_cold at 85 C) | yes |
 | loader_bench, loader_reset, loader_setup_slack, loader_hold_slack, loader_route | 0 failures, 0 unknowns, >= 0 ns, 0 violations | not built | | no (pending) |
 
-Runs (all on the circuits of this version; the last commits changed only the benches'
-convergence aids):
-- The tt figures come from `signoff sim signoff/multiplier.toml BENCH --corner tt`, one run for
-  each bench; for codes the run also had `--samples 0`.
-- The other corners (ss_hot, ss_cold, ff_cold, and ff at 85 C for the sleep current) come from
-  `signoff sim signoff/multiplier.toml func ac thd step wake stab startup noise ron`, run over
-  every corner.
-- The code_error figures at ss_hot and ff_cold come from the first whole
-  `signoff run signoff/multiplier.toml`. That was before the weight drivers' pull-downs were
-  widened; the change does not move a DC figure.
-- The code_error figure at ss_cold comes from a clean-clone `.ci/run` that was stopped before it
-  ended.
-- The DNL samples come from the whole runs; the samples listed are those that finished.
-  Sample 27 with the final codes deck comes from a scratch run of the deck that signoff wrote,
-  with that sample's seed.
-- Every figure is from the schematic. No layout exists yet.
+Runs: every figure of the table comes from one whole run, `signoff run signoff/multiplier.toml`
+on this version (34 minutes on 8 cores; report in build/signoff/multiplier/report.json,
+spec/table.md and spec/values.csv), except the sleep current at tt, 85 C, which comes from
+`signoff sim signoff/multiplier.toml wake --corner tt`. Every figure is from the schematic; no
+layout exists yet. The op-amp's offset and noise density come from its design decks (see
+`cells/mul_ota.spice`).
 
 The project also adds rows of its own (`signoff/multiplier.toml`):
 - the driver rail check of the code sweep;
@@ -122,7 +113,7 @@ uses and stops with a message when a tool that no registry gives is missing.
 | path | what |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: mul_core, mul_drv, mul_drv_en, mul_ota, mul_bias (the signoff cells), and mul_top, which wires them |
-| benches/ | plain ngspice decks: func, codes, ac, thd, step, wake, stab, startup, noise, ron; benches/inc holds the shared bench conditions and the weight lines |
+| benches/ | plain ngspice decks: func, codes, ac, thd, step, wake, stab, startup, noise, ron; benches/inc holds the shared bench conditions, the weight lines and the operating-point guesses |
 | scripts/measure.py | the measurements that need a script (DNL and code error, THD, settling, wake and start-up), with tests in tests/ |
 | signoff/ | multiplier.toml (the configuration), multiplier.limits.toml (a copy of the locked limits), pending (what is open) |
 | doc/review.md | the design-review findings R1..R9 and the run that answers each |

@@ -52,3 +52,52 @@ and at some corners a sweep still takes 10 minutes or more, and that sets CI's r
 30 minutes for the whole run on 8 cores). The operating point of the whole circuit is fragile in
 general: which benches need which aid changed from corner to corner. The project's own list says
 so (`signoff/pending`, row ci-time).
+
+**Later: what the slow regime is, and the failures at code 0.**
+- Scratch runs of the codes deck at ss_cold (13 min, about 180 fallbacks to a full operating
+  point): with ideal gate sources in place of the nine weight drivers the same sweep took 15 s and
+  gave the same figures (code error 0.13723 % FS, DNL -0.0275 LSB); the drivers alone (core and
+  op-amp replaced by resistors) 14 s; real drivers driving dummy loads while ideal sources drove the
+  core, 27 s. The slow points need the real drivers on the transmission-gate gates and the real
+  op-amp together.
+- With the sweep in Gray order (one driver flips a point) about half of the points still fell
+  back, so it is every flip, not the carries. `itl2` = 1000 did not help: the Newton iteration
+  cycles rather than converging slowly.
+- The kit's hv MOS models have impact ionisation on (swimpact = 1). In a scratch copy of the
+  models with it off, the Gray-order test fell from 11 fallbacks to 3 and ran twice as fast;
+  with gate current off (swigate = 0) nothing changed. So the Newton overshoot of a flipping driver,
+  through the impact-ionisation current of devices pushed far out of range, is the likely
+  mechanism. The product benches keep the kit's models as they are.
+- In the first run with the lower-offset op-amp, 3 of 30 mismatch samples stopped at the same
+  point, code 0 after negative zero at vin = -1 V: only the sign driver flips there and the ladders'
+  nodes stay where they were, yet gmin stepping, source stepping and ngspice's transient fallback
+  all failed.
+
+**Fix.**
+- Guesses for every awake bench, written against the corner's vdd and VCM
+  (`benches/inc/op_guess.inc`), and for the drivers' nodes from the weight and enable at the first
+  operating point (`benches/inc/drv_guess.inc`; each deck sets w0 and en0). The old guesses put the
+  op-amp's cascode sources at their tt value, 0.75 V; at ss_hot they sit at 0.58 V, and from there
+  `stab` at w = 0 failed Newton, gmin and source stepping, even with ideal gate sources in place of
+  the drivers and guesses for every core node; with the true values of c5p/c5n alone added it
+  converged in 57 iterations. `wake` asleep at ss_cold (w = 0) failed likewise with real drivers
+  and converged with ideal ones; with the drivers' guesses it takes 90 Newton iterations. With both
+  files, `stab` and `wake` converge directly at all four corners.
+- Every bench sets ngspice's last fallback to `optran 1 1 1 5n 4u 0` (4 us: the circuit starts in
+  1.5 us; on the ff_cold short deck 4 us and 10 us gave the same outputs to 1e-9 V, in 9 s less). Tried on the failing cases
+  (short codes decks of ff_cold and sample 6 around code 0; `stab` at ss_hot with the old guesses,
+  whose direct operating point gives 63.65 / 70.17 deg at w = 0):
+  - 50 ns steps (first setting): "timestep too small" at node vdd; a whole signoff run lost
+    code_error at ss_cold and ff_cold, dnl in samples 6, 14 and 18, and settling at ff_cold;
+  - 5 ns or 1 ns steps after a 3 us supply ramp: converged, but `stab` read 59.60 deg from a point
+    whose bias line sat 70 mV off its DC value; with a 10 us ramp, a 4.9 MHz crossover: wrong points;
+  - 5 ns or 1 ns steps without a ramp: converged everywhere, and `stab` read 63.65 / 70.17 deg, the
+    direct operating point's figures.
+  signoff notes every run that used the fallback. `codes` cannot take guesses (ngspice applies
+  them at each point of a sweep), so its sweep still falls back at many points in some corners
+  and samples; its post script checks every driver's level at every point (bad_points).
+- `stab` now includes the guesses like the other awake benches.
+
+The root of the slow regime is not cured (row ci-time). In the from-scratch failures ngspice
+reported singular matrices at rppd internal nodes, whose r3_cmc model turns nonlinear at the large
+excursions of a diverging iteration.
