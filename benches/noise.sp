@@ -24,10 +24,7 @@ xtop inp inn outp outn vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0 vdd vdd_logic
 
 .control
 set num_threads=1
-* last resort of each operating point, after Newton, gmin and source stepping: a 4 us transient
-* (ngspice starts it with UIC), in steps of at most 5 ns (50 ns stopped with "timestep too
-* small"; a supply ramp ended on a wrong point: doc/notes/codes-dc-sweep-convergence.md). signoff
-* notes each use; the awake benches converge without it from op_guess.inc and drv_guess.inc.
+* last resort of an operating point: 4 us of transient in 5 ns steps, no supply ramp (why: doc/notes/codes-dc-sweep-convergence.md)
 optran 1 1 1 5n 4u 0
 noise v(outp,outn) vinp dec 20 1k 20meg 0
 setplot noise2

@@ -47,10 +47,7 @@ xcore inp inn sgn sgnb b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 s
 
 .control
 set num_threads=1
-* last resort of each operating point, after Newton, gmin and source stepping: a 4 us transient
-* (ngspice starts it with UIC), in steps of at most 5 ns (50 ns stopped with "timestep too
-* small"; a supply ramp ended on a wrong point: doc/notes/codes-dc-sweep-convergence.md). signoff
-* notes each use; the awake benches converge without it from op_guess.inc and drv_guess.inc.
+* last resort of an operating point: 4 us of transient in 5 ns steps, no supply ramp (why: doc/notes/codes-dc-sweep-convergence.md)
 optran 1 1 1 5n 4u 0
 save inp sump v(xcore.xp) v(xcore.lp7) v(xcore.fbp) i(vinp) i(vsump) i(voutp)
 dc voff -0.5 0.5 0.5

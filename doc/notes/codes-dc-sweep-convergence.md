@@ -81,8 +81,10 @@ so (`signoff/pending`, row ci-time).
   `stab` at w = 0 failed Newton, gmin and source stepping, even with ideal gate sources in place of
   the drivers and guesses for every core node; with the true values of c5p/c5n alone added it
   converged in 57 iterations. `wake` asleep at ss_cold (w = 0) failed likewise with real drivers
-  and converged with ideal ones; with the drivers' guesses it takes 90 Newton iterations. With both
-  files, `stab` and `wake` converge directly at all four corners.
+  and converged with ideal ones; with the drivers' guesses it takes 90 Newton iterations. In the
+  whole run with both files, `stab`, `ac` and `func` converge directly at all four corners, `wake`
+  needs dynamic gmin stepping at ss_cold and ff_cold, and `step` at ff_cold still ends in the
+  transient fallback once (its operating point at w = 0).
 - Every bench sets ngspice's last fallback to `optran 1 1 1 5n 4u 0` (4 us: the circuit starts in
   1.5 us; on the ff_cold short deck 4 us and 10 us gave the same outputs to 1e-9 V, in 9 s less). Tried on the failing cases
   (short codes decks of ff_cold and sample 6 around code 0; `stab` at ss_hot with the old guesses,
