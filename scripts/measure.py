@@ -90,10 +90,24 @@ def dnl(y):
 NEGATIVE_ZERO = -0.5   # the code value of s = 1, m = 0 in the code sweep
 
 
+def measured_points(table):
+    """The rows of a code sweep that are measured points (vj = 1 or 2). Each weight's forced point
+    (vj = 0), where bench-side conductances hold the drivers, is dropped unread."""
+    vj = column(table, "v(vj)")
+    step = np.rint(vj)
+    if np.max(np.abs(vj - step)) > 1e-6 or not set(step.tolist()) <= {0.0, 1.0, 2.0}:
+        raise MeasureError("the inner step vj of the sweep is not 0, 1 or 2 at every point")
+    forced, kept = step == 0, step > 0
+    if 2 * np.count_nonzero(forced) != np.count_nonzero(kept):
+        raise MeasureError(f"the sweep has {np.count_nonzero(forced)} forced points for {np.count_nonzero(kept)} measured ones, not one for two")
+    return {name: values[kept] for name, values in table.items()}
+
+
 def codes(table, vdd):
     """Figures of the code sweep: every weight -255..255 at vin = -1 V and +1 V, in any order, and
     negative zero (code -0.5) at both inputs, whose driver levels are checked and which is left out
-    of the transfer."""
+    of the transfer. Forced points are dropped first."""
+    table = measured_points(table)
     code, vin = column(table, "v(code)"), column(table, "v(vind)")
     outp, outn = column(table, "v(outp)"), column(table, "v(outn)")
     negz = np.abs(code - NEGATIVE_ZERO) < 1e-6

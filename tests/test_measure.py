@@ -72,9 +72,11 @@ def test_weight_bits():
         measure.weight_bits(256)
 
 
-def code_table(vdd=3.3, gain=1.0, spoil=None, interleaved=True):
+def code_table(vdd=3.3, gain=1.0, spoil=None, interleaved=True, forced=None):
     """A code sweep as the deck writes it (each weight at vin = -1 V then +1 V), or in blocks
-    (every weight at -1 V, then every weight at +1 V): outputs and driver lines."""
+    (every weight at -1 V, then every weight at +1 V): outputs and driver lines. Each weight's
+    forced point (vj = 0) comes last, with the values that `forced` gives every column (by
+    default those of the weight's point at -1 V)."""
     if interleaved:
         w, vin = np.repeat(np.arange(-255, 256), 2), np.tile([-1.0, 1.0], 511)
     else:
@@ -98,9 +100,42 @@ def code_table(vdd=3.3, gain=1.0, spoil=None, interleaved=True):
         row |= {f"v(xtop.xsplit.b{k})": 0.0 for k in range(8)} | {f"v(xtop.xsplit.bb{k})": vdd for k in range(8)}
         for name in table:
             table[name] = np.append(table[name], row[name])
+    table["v(vj)"] = np.where(table["v(vind)"] < 0, 1.0, 2.0)
+    first = table["v(vind)"] < 0
+    extra = {name: (forced(name, values[first]) if forced else values[first]) for name, values in table.items()}
+    extra["v(vj)"] = np.zeros(np.count_nonzero(first))
+    for name in table:
+        table[name] = np.append(table[name], extra[name])
     if spoil:
         spoil(table)
     return table
+
+
+def test_codes_never_reads_a_forced_point():
+    def wild(name, values):
+        if name in ("v(code)", "v(vind)"):
+            return values
+        return values * 0.5 + 0.37                  # outputs off by volts, drivers half-way
+    figures, _ = measure.codes(code_table(forced=wild), 3.3)
+    assert figures == measure.codes(code_table(), 3.3)[0]
+    assert figures["bad_points"] == 0
+    assert figures["code_error_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_codes_refuses_a_sweep_without_its_forced_points():
+    def spoil(table):
+        keep = table["v(vj)"] > 0.5
+        for name in table:
+            table[name] = table[name][keep]
+    with pytest.raises(measure.MeasureError):
+        measure.codes(code_table(spoil=spoil), 3.3)
+
+
+def test_codes_refuses_an_inner_step_that_is_not_whole():
+    def spoil(table):
+        table["v(vj)"][7] = 0.5
+    with pytest.raises(measure.MeasureError):
+        measure.codes(code_table(spoil=spoil), 3.3)
 
 
 def test_codes_of_an_ideal_sweep():

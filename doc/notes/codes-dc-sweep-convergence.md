@@ -103,3 +103,28 @@ so (`signoff/pending`, row ci-time).
 The root of the slow regime is not cured (row ci-time). In the from-scratch failures ngspice
 reported singular matrices at rppd internal nodes, whose r3_cmc model turns nonlinear at the large
 excursions of a diverging iteration.
+
+**Cure: a forced point ahead of each weight.** The sweep now steps an inner source `vj` through
+0, 1 and 2 at every weight (`benches/codes.sp`). At vj = 0 bench-side behavioural conductances of
+1 mS (`benches/inc/drv_force.inc`) pull every node of each weight driver (inb, y, z, zb, yb and both
+outputs) to the state that the decoded bit asks for. At vj = 1 and 2, the measured points at -1 V
+and +1 V, their conductance is exactly 0, so they carry no current. The post script drops the
+forced points unread and refuses a sweep whose forced and measured points do not pair up
+(`measured_points` in `scripts/measure.py`, with tests). `rshunt` and the transient fallback are
+gone from this deck.
+
+Run times of the sweep (schematic, `signoff sim signoff/multiplier.toml codes`, one core a run):
+
+| run            | before (landed deck)   | now   |
+|----------------|------------------------|-------|
+| tt             | about 1 min            | 22 s  |
+| ss_hot         | not recorded           | 27 s  |
+| ss_cold        | 407 s                  | 35 s  |
+| ff_cold        | 1273 s                 | 25 s  |
+| 30 samples, tt | 1 to 7.5 min each      | 24 to 35 s each |
+| all 34 sweeps  | about 95 min           | 15.3 min |
+
+Each sweep now needs one gmin stepping (its first point) and no transient fallback. The figures
+are those of the old deck: code error 0.160 % FS at tt, 0.203 % FS at ff_cold, 0.122 % FS at
+ss_cold and 0.110 % FS at ss_hot; the worst DNL over the 30 samples is -0.2999 LSB (sample 27),
+as before.
