@@ -1,7 +1,7 @@
-* ac: differential small-signal bandwidth at weight +255, 2 pF across the outputs
-*
-* The input sources carry +-0.5 V of AC (1 V differential); bw_mhz is the -3 dB frequency of
-* v(outp) - v(outn) against its value at 1 kHz, peak_db its largest rise above that value.
+* ac: differential bandwidth at weight +255
+* ----------------------------------------------------------------------------------------------
+* ac.sp: small-signal bandwidth at full weight
+* ----------------------------------------------------------------------------------------------
 .include ../cells/mul_top.spice
 .include inc/bench_io.inc
 .include inc/weight_logic.inc
@@ -21,6 +21,7 @@ Vinn inn_s vcm_s dc 0 ac -0.5
 
 xtop inp inn outp outn vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0 vdd vdd_logic 0 mul_top
 
+* bw_mhz: -3 dB of v(outp) - v(outn) against 1 kHz; peak_db: largest rise above it
 .control
 set num_threads=1
 * last resort of an operating point: 4 us of transient in 5 ns steps, no supply ramp (why: doc/notes/codes-dc-sweep-convergence.md)

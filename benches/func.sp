@@ -1,11 +1,7 @@
-* func: the four-quadrant product, whole multiplier on transistors, weights loaded through the logic
-*
-* Nine weights, +255 +128 +1 0 -1 -128 -255 +77 -200, each held 500 ns: the first 250 ns at
-* +1 V differential input, the next 250 ns at -1 V (1 ns edges). The weight changes on one edge of
-* all nine bits at the start of each 500 ns slot, with the input at +1 V. The output is averaged
-* over the last 28 ns of each half slot and compared with (w/256)*vin.
-* Figure: mult_err_pct, the largest |outp - outn - (w/256) vin| over the 18 points, in % of the
-* 1 V full scale.
+* func: the four-quadrant product, weights loaded through the logic
+* ----------------------------------------------------------------------------------------------
+* func.sp: product error over nine weights
+* ----------------------------------------------------------------------------------------------
 .include ../cells/mul_top.spice
 .include inc/bench_io.inc
 .include inc/weight_logic.inc
@@ -36,6 +32,8 @@ Vinn inn_s vcm_s PWL(0 -0.5 249n -0.5 250n 0.5 499n 0.5 500n -0.5 749n -0.5 750n
 
 xtop inp inn outp outn vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0 vdd vdd_logic 0 mul_top
 
+* Each weight is held 500 ns, +1 V for the first half and -1 V for the second. The output is
+* averaged over the last 28 ns of each half and compared with (w/256) vin, in % of the 1 V FS.
 .control
 set num_threads=1
 * last resort of an operating point: 4 us of transient in 5 ns steps, no supply ramp (why: doc/notes/codes-dc-sweep-convergence.md)

@@ -1,8 +1,7 @@
-* noise: output noise at weight +255, integrated over 1 kHz..20 MHz, from .noise
-*
-* Output-referred noise of v(outp) - v(outn) with every device of the multiplier active (kit MOS,
-* rppd through its r3_cmc model). The multiplier holds no clock during a product, so .noise of the
-* settled circuit stands for its noise; the bench's sources are quiet. noise_uvrms is the total.
+* noise: output noise at weight +255, 1 kHz to 20 MHz
+* ----------------------------------------------------------------------------------------------
+* noise.sp: integrated output noise from .noise
+* ----------------------------------------------------------------------------------------------
 .include ../cells/mul_top.spice
 .include inc/bench_io.inc
 .include inc/weight_logic.inc
@@ -22,6 +21,8 @@ Vinn inn_s vcm_s dc 0
 
 xtop inp inn outp outn vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0 vdd vdd_logic 0 mul_top
 
+* The multiplier holds no clock during a product, so .noise of the settled circuit stands for
+* its noise.
 .control
 set num_threads=1
 * last resort of an operating point: 4 us of transient in 5 ns steps, no supply ramp (why: doc/notes/codes-dc-sweep-convergence.md)

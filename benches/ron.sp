@@ -1,12 +1,10 @@
-* ron: on-resistance of the leg, sign and feedback TGs of mul_core at VCM and VCM +-0.5 V (R2, R5)
-* One mul_core, weight sgn = 1 (straight), b7 = 1, b6..b0 = 0. All ports sit at a common level
-* lv = vdd/2 + voff; inp and outp are 20 mV above the rest, so a small current crosses
-*   the sign TG        inp -> xp      current i(vinp)              (inp reaches only the sign TGs)
-*   the b7 leg TG      lp7 -> sump    current i(vsump) - i(voutp)  (sump gets leg 7 and the feedback)
-*   the feedback TG    fbp -> sump    current -i(voutp)            (outp reaches only the feedback leg)
-* and each Ron is the voltage across the TG (inner nodes) over its current. The 20 mV moves each TG
-* at most 10 mV from lv. voff = -0.5, 0, +0.5 V: one DC sweep, each point an operating point.
-* Then, by two AC runs, the capacitance of the summing node at weights 0 and 255 (R3).
+* ron: on-resistance of the leg, sign and feedback TGs
+* ----------------------------------------------------------------------------------------------
+* ron.sp: TG on-resistance and summing-node capacitance
+* ----------------------------------------------------------------------------------------------
+* Every port sits at lv = vdd/2 + voff with inp and outp 20 mV above the rest, so a small current
+* crosses the sign TG (inp to xp), the b7 leg TG (lp7 to sump) and the feedback TG (fbp to sump).
+* Each Ron is the voltage across the TG over its current; voff steps -0.5, 0 and +0.5 V.
 .include ../cells/mul_core.spice
 .param b7on=1 m255=0 acs=0
 .option method=gear reltol=1e-6 vntol=1e-9 abstol=1e-15

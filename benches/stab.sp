@@ -1,22 +1,7 @@
-* stab: phase margin of the summer's differential loop (weights 0 and +255) and of its
-* common-mode loop
-*
-* Differential loop: broken at the op-amp's outputs by a series probe on each side (mul_top_split
-* brings the op-amp outputs oap/oan out apart from outp/outn), Middlebrook's double injection:
-*   voltage injection (+1 on the p side, -1 on the n side):  Tv = -(v(oap)-v(oan)) / (v(outp)-v(outn))
-*   current injection (+1 A into outp, -1 A into outn):     Ti = -(ia_p - ia_n) / (il_p - il_n)
-*     with ia the current from the op-amp into the node and il = ia + injected, the current on
-*   T = (Tv Ti - 1) / (Tv + Ti + 2), the loop gain with both sides' loading.
-* pm_dm_deg: 180 + phase(T) where |T| falls through 1, the worse of weights 0 and +255.
-*
-* Common-mode loop: it closes inside mul_ota (sense resistors from outp/outn to vcms, a pmos pair
-* comparing vcms with the vcm pin), so a probe at the pins cannot break it. Its return ratio is
-* taken at the comparator instead: with AC on the vcm sense line and the loop closed, the pair
-* sees e = v(vcms) - v(vcm), and the loop answers v(vcms) = G e, so
-*   T_cm = -G = v(vcms) / (v(vcm) - v(vcms)).
-* This holds while the pair answers only to the difference of its gates; the vcm line also
-* reaches the op-amp's stage-2 cascode gates, a second path that the figure includes.
-* pm_cm_deg: 180 + phase(T_cm) where |T_cm| falls through 1, the worse of weights 0 and +255.
+* stab: phase margin of the differential and common-mode loops
+* ----------------------------------------------------------------------------------------------
+* stab.sp: loop gain by series probes
+* ----------------------------------------------------------------------------------------------
 .include ../cells/mul_top.spice
 .include inc/bench_io.inc
 .include inc/weight_logic.inc
@@ -48,6 +33,11 @@ Vxn outn oan dc 0 ac {-vi}
 Ixp 0 outp dc 0 ac {ii}
 Ixn 0 outn dc 0 ac {-ii}
 
+* Differential loop: Middlebrook's double injection at the op-amp outputs,
+* T = (Tv Ti - 1) / (Tv + Ti + 2). The common-mode loop closes inside mul_ota, so a probe at the
+* pins cannot break it: with AC on the vcm sense line its return ratio is read at the CMFB pair,
+* T_cm = v(vcms) / (v(vcm) - v(vcms)). The vcm line also reaches the stage-2 cascode gates, a
+* second path that the figure includes. Each margin is the worse of weights 0 and +255.
 .control
 set num_threads=1
 * last resort of an operating point: 4 us of transient in 5 ns steps, no supply ramp (why: doc/notes/codes-dc-sweep-convergence.md)

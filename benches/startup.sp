@@ -1,13 +1,7 @@
-* startup: supplies ramped in either order with the multiplier enabled; weights 0 and +255
-*
-* Four transients at +1 V DC input (weight 0, the reset weight, and +255; vdd first, then
-* vdd_logic first): the first supply ramps 0 -> full from 1 ns over 1 us, the second from 0.5 us;
-* VCM and the inputs follow the vdd source. The post script takes startup_us from t = 0 until the
-* differential output is within 1% FS of its final value and each output within 10 mV of VCM +- half
-* the ideal product, and stays there: outputs latched together at a rail never arrive.
-* Two more transients hold the enable driver to its job without vdd_logic (R7): vdd_logic held at
-* 0 while vdd ramps (en3_nologic_v, the largest en3 after vdd is up, and i_nologic_ua, the vdd
-* current then), and vdd_logic ramped down to 0 while awake (en3_drop_v, en3 after it is gone).
+* startup: supplies ramped in either order, weights 0 and +255
+* ----------------------------------------------------------------------------------------------
+* startup.sp: start-up and the enable without logic supply
+* ----------------------------------------------------------------------------------------------
 .include ../cells/mul_top.spice
 .include inc/bench_io.inc
 .include inc/weight_logic.inc
@@ -29,6 +23,9 @@ Vinn inn_s vcm_s dc -0.5
 
 xtop inp inn outp outn vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0 vdd vdd_logic 0 mul_top
 
+* The first supply ramps over 1 us from 1 ns, the second from 0.5 us. Two more runs hold vdd_logic
+* at 0 while vdd ramps, and ramp vdd_logic down while awake (en3_nologic_v, i_nologic_ua,
+* en3_drop_v).
 .control
 set num_threads=1
 * last resort of an operating point: 4 us of transient in 5 ns steps, no supply ramp (why: doc/notes/codes-dc-sweep-convergence.md)

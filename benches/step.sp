@@ -1,9 +1,7 @@
-* step: weight update settling, 0 -> +128 at +1 V DC input
-*
-* The weight lines change from 0 to +128 on one edge at 100 ns (the bench-side edge, ahead of the
-* kit buffers and the drivers, so their delay counts). settle_ns: from that edge until the
-* differential output last leaves +-0.5% FS (5 mV) of its final value (the mean of the last 100 ns);
-* glitch_mv: how far it goes outside the band between its start and final values.
+* step: weight update settling, 0 to +128 at +1 V
+* ----------------------------------------------------------------------------------------------
+* step.sp: weight-update settling and glitch
+* ----------------------------------------------------------------------------------------------
 .include ../cells/mul_top.spice
 .include inc/bench_io.inc
 .include inc/weight_logic.inc
@@ -27,6 +25,8 @@ Vinn inn_s vcm_s dc -0.5
 
 xtop inp inn outp outn vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0 vdd vdd_logic 0 mul_top
 
+* The weight lines step at 100 ns ahead of the kit buffers, so the drivers' delay counts. The final
+* value is the mean of the last 100 ns.
 .control
 set num_threads=1
 * last resort of an operating point: 4 us of transient in 5 ns steps, no supply ramp (why: doc/notes/codes-dc-sweep-convergence.md)

@@ -1,7 +1,7 @@
-* thd: harmonic distortion at 5 MHz, 2 Vpp differential input, weight +255
-*
-* A 5 MHz sine of 1 V peak differential (0.5 V peak a side about VCM) from t = 0; after 200 ns of
-* settling, the last 4 periods (800 ns) go to the post script, whose DFT takes harmonics 2..5.
+* thd: harmonic distortion at 5 MHz, 2 Vpp, weight +255
+* ----------------------------------------------------------------------------------------------
+* thd.sp: distortion of a full-scale sine
+* ----------------------------------------------------------------------------------------------
 .include ../cells/mul_top.spice
 .include inc/bench_io.inc
 .include inc/weight_logic.inc
@@ -21,6 +21,7 @@ Vinn inn_s vcm_s sin(0 -0.5 5meg)
 
 xtop inp inn outp outn vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0 vdd vdd_logic 0 mul_top
 
+* After 200 ns of settling the last 4 periods go to the post script (harmonics 2 to 5).
 .control
 set num_threads=1
 * last resort of an operating point: 4 us of transient in 5 ns steps, no supply ramp (why: doc/notes/codes-dc-sweep-convergence.md)

@@ -1,21 +1,12 @@
-* mul_top: analog top level of the four-quadrant weight multiplier.
-*
-*   outp - outn = (w / 256) * (inp - inn),  w = (-1)^s * m,  m = m7..m0 (m7 the MSB)
-*
-* Not a signoff cell: the leaf blocks (mul_core, mul_drv, mul_drv_en, mul_ota, mul_bias) are, and
-* every bench includes this file. Until the serial loader lands, s, m7..m0 and en come from the
-* bench through 1.2 V kit buffers.
-*
-* Polarity (design review R4). sump is the summing node on which outp's feedback leg lands, sumn
-* the one of outn. The op-amp's outputs follow outp - outn = A (vip - vim), so sump goes to vim
-* and sumn to vip: each side is an inverting summer, outp = -(ladder P drive) and
-* outn = -(ladder N drive). At s = 0 (sgn low) the sign selector crosses: inn drives ladder P,
-* inp drives ladder N, so outp - outn = +(m/256)(inp - inn), a positive weight. At s = 1 it is
-* straight and the product is negative.
-*
-* mul_top_split brings the op-amp's outputs (oap, oan) out apart from the core's feedback and the
-* load (outp, outn), so that the stability bench can put its loop-breaking probe between them;
-* mul_top joins them. The topology is written once, here.
+* ----------------------------------------------------------------------------------------------
+* mul_top.spice: analog top of the weight multiplier
+* ----------------------------------------------------------------------------------------------
+* Polarity: sump, where outp's feedback leg lands, goes to the op-amp's vim and sumn to vip, so each
+* side is an inverting summer. At s = 0 the sign selector crosses (inn drives ladder P), which gives
+*   outp - outn = +(m/256) (inp - inn)
+* and at s = 1 it is straight and the product is negative. mul_top_split brings the op-amp outputs
+* (oap, oan) out apart from the feedback and the load so that the stability bench can probe
+* between them; mul_top joins them.
 
 .subckt mul_top_split inp inn outp outn oap oan vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0
 + vdd vdd_logic vss

@@ -1,8 +1,9 @@
-* Common bench conditions of the weight multiplier (plan of record, "Bench, common to every deck").
-* The including deck defines: the supply sources Vdd (node vdd_s) and Vdl (node vdl_s); the input
-* sources Vinp (node inp_s) and Vinn (node inn_s), both riding on vcm_s; the weight and enable
-* requests Vcode (node code, the signed weight as a voltage) and Ven (node enq, 0 or 1).
-* Parameter cm_ac: AC on the VCM sense line, for the common-mode loop only.
+* ----------------------------------------------------------------------------------------------
+* bench_io.inc: common bench conditions
+* ----------------------------------------------------------------------------------------------
+* The including deck gives the sources Vdd (vdd_s), Vdl (vdl_s), the inputs on inp_s and inn_s
+* about vcm_s, and the weight and enable requests on nodes code and enq. cm_ac puts AC on the
+* VCM sense line, for the common-mode loop only.
 .param cm_ac=0
 
 * supplies through 0.5 Ohm of wiring

@@ -1,12 +1,10 @@
-* Initial guesses for the weight and enable drivers of the multiplier (instance xtop, a mul_top),
-* from the weight and enable that a deck applies at its first operating point: the deck defines
-* .param w0 (signed weight, -255..255) and en0 (1 awake, 0 asleep). Not circuit elements.
-* Each driver's latch has one DC state for each input (design review R9), but a from-scratch
-* operating point of the whole circuit starts every latch half-way, and ngspice's gmin and source
-* stepping then failed in some corners (wake asleep at ss_cold; doc/notes/
-* codes-dc-sweep-convergence.md). With ideal gate sources in place of the drivers the same point
-* converged. Node names are mul_drv's and mul_drv_en's: in -> inb; y low and z high for in = 1;
-* zb, yb their inverses; out = z, outb = y. Not for .dc sweeps (ngspice applies them at every point).
+* ----------------------------------------------------------------------------------------------
+* drv_guess.inc: operating-point guesses of the drivers
+* ----------------------------------------------------------------------------------------------
+* The deck sets w0 (signed weight) and en0 (1 awake) of its first operating point. A from-scratch
+* point starts every latch half-way, and gmin and source stepping then failed at some corners
+* (doc/notes/codes-dc-sweep-convergence.md). Not for .dc sweeps: ngspice applies a nodeset at
+* every point. For in = 1 a driver has inb low, y low, z high, and out = z, outb = y.
 .param g_s = {w0 < 0 ? 1 : 0}
 .param g_0 = {floor(abs(w0)/1) - 2*floor(abs(w0)/2)}
 .param g_1 = {floor(abs(w0)/2) - 2*floor(abs(w0)/4)}

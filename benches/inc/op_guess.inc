@@ -1,12 +1,9 @@
-* Initial guesses for the operating point of the awake multiplier (instance xtop, a mul_top); not
-* circuit elements. With the drivers, the core and the op-amp together, ngspice's gmin and source
-* stepping can both fail (a logic supply scaled down leaves the transmission gates half on while
-* the op-amp has no bias), and so can its transient fallback. Near these values Newton converges
-* directly. Values from operating points at tt and ss_hot, written against the VCM and vdd they
-* follow: a fixed value that suits one corner misleads at another (with c5p/c5n at their tt value,
-* 0.75 V, the point at ss_hot, where they sit at 0.58 V, failed). Not for .dc sweeps: ngspice
-* applies them again at every point of a sweep (doc/notes/codes-dc-sweep-convergence.md). The
-* op-amp's inner node names are mul_ota's. The drivers' guesses are in drv_guess.inc.
+* ----------------------------------------------------------------------------------------------
+* op_guess.inc: operating-point guesses of the awake op-amp
+* ----------------------------------------------------------------------------------------------
+* Written against the corner's vdd and VCM, because a fixed value that suits one corner misleads
+* at another (the cascode sources c5p/c5n sit at 0.75 V at tt and 0.58 V at ss_hot, where a tt
+* guess failed). Not for .dc sweeps.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xtop.xsplit.sump)={vdd/2} v(xtop.xsplit.sumn)={vdd/2}
 .nodeset v(xtop.xsplit.xota.vcms)={vdd/2}
 * stage 1 outputs and the Miller nodes at the drivers' Vgs; the CMFB mirror gates

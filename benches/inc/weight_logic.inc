@@ -1,11 +1,10 @@
-* Weight and enable lines of the weight multiplier, until the serial loader lands.
-* The signed weight w is the voltage of node code; it is decoded here, on the bench side, into
-* s (1 for w < 0) and m7..m0 (|w|, m7 the MSB) at the level of the logic supply source, and each
-* line reaches the multiplier through 1 kOhm and 0.2 pF (a real source edge, about 0.45 ns 10-90%)
-* and a kit buffer sg13g2_buf_2 on vdd_logic. All nine bits change on one edge of code.
-* In a .dc sweep of code, each point is decoded exactly (code steps by whole numbers). The value
-* -0.5 stands for "negative zero", s = 1 with m = 0, a state the hardware has: the code sweep passes
-* through it so that the sign and the magnitude never change at the same point.
+* ----------------------------------------------------------------------------------------------
+* weight_logic.inc: weight and enable lines through kit buffers
+* ----------------------------------------------------------------------------------------------
+* The signed weight is the voltage of node code, decoded into s and m7..m0 at the logic supply
+* level. Each line reaches the multiplier through 1 kOhm and 0.2 pF and a sg13g2_buf_2. The code
+* -0.5 stands for negative zero (s = 1, m = 0), which the code sweep passes through so that the
+* sign and the magnitude never switch at the same point.
 Bd_s  d_s  0 V = v(vdl_s) * (v(code) < -0.25 ? 1 : 0)
 Bd_7  d_7  0 V = v(vdl_s) * (floor((abs(v(code))+0.25)/128) - 2*floor((abs(v(code))+0.25)/256))
 Bd_6  d_6  0 V = v(vdl_s) * (floor((abs(v(code))+0.25)/64)  - 2*floor((abs(v(code))+0.25)/128))
