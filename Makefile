@@ -1,8 +1,9 @@
 # The weight multiplier: build, run, test.
-#   make          everything that is built from source (today: the Python environment)
+#   make          everything that is built from source: the Python environment and the core's GDS
 #   make run      the main job: the product at typical (bench func) and the code-error curve
 #                 of all 511 weights (bench codes), written to build/codes_curve_tt.csv
-#   make test     pytest, then `signoff run` on every configuration in signoff/, then the pending list
+#   make test     pytest, the layout rules, then `signoff run` on every configuration in signoff/,
+#                 then the pending list
 # Needs ngspice 45, the IHP SG13G2 kit under $$PDK_ROOT and the `signoff` command.
 
 SHELL := bash
@@ -12,10 +13,13 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+export PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GDS := build/gds/mul_core.gds
 
 .PHONY: all venv run test pytest signoff pending clean
 
-all: venv
+all: venv layout
 
 venv: $(VENV)/.done
 
@@ -34,7 +38,7 @@ run: venv
 pytest: venv
 	python3 -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; start=$$(date +%s); \
 	  signoff run $$config; \
@@ -45,7 +49,21 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-test: pytest signoff pending
+.PHONY: rules
+rules: $(GDS)
+	$(PYTHON_EXE) scripts/layout_rules.py $(GDS)
+
+.PHONY: layout layout-plot
+layout: $(GDS)
+
+$(GDS): layout/mul_core.py
+	$(PYTHON_EXE) layout/mul_core.py $@
+
+layout-plot: $(GDS)
+	$(PYTHON_EXE) scripts/plot_layout.py $(GDS) doc/img/mul_core_layout.png
+
+test: pytest rules signoff pending
 
 clean:
 	rm -rf build
+

@@ -1,0 +1,513 @@
+# =============================================================================
+# mul_core.py    Drawn core of the weight multiplier, kit PCells
+# =============================================================================
+import os
+import shutil
+import sys
+import tempfile
+
+KIT = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech', 'klayout')
+sys.path += [os.path.join(KIT, 'python'),
+             os.path.join(KIT, 'python', 'pycell4klayout-api', 'source', 'python')]
+
+# The PCell library writes and deletes files in TMPDIR on import, so every run gets its own.
+TMP = tempfile.mkdtemp(prefix='mul_core_')
+os.environ['TMPDIR'] = TMP
+
+import klayout.db as db            # noqa: E402
+import sg13g2_pycell_lib           # noqa: E402,F401
+
+OUT = sys.argv[1] if len(sys.argv) > 1 else 'build/gds/mul_core.gds'
+
+# -----------------------------------------------------------------------------
+# Layers, cuts and sizes
+# -----------------------------------------------------------------------------
+LAYER = {
+    'GatPoly':     (5, 0),
+    'NWell':       (31, 0),
+    'ThickGateOx': (44, 0),
+    'Metal1':      (8, 0),
+    'Via1':        (19, 0),
+    'Metal2':      (10, 0),
+    'Via2':        (29, 0),
+    'Metal3':      (30, 0),
+    'Via3':        (49, 0),
+    'Metal4':      (50, 0),
+    'Via4':        (66, 0),
+    'Metal5':      (67, 0),
+    'TopVia1':     (125, 0),
+    'TopMetal1':   (126, 0),
+    'TopMetal2':   (134, 0),
+}
+PIN = 25                           # text purpose of a port
+METALS = ['Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1']
+CUT = {                            # cut above each metal: name, size, space, enclosure
+    'Metal1': ('Via1',    0.19, 0.22, 0.06),
+    'Metal2': ('Via2',    0.19, 0.22, 0.06),
+    'Metal3': ('Via3',    0.19, 0.22, 0.06),
+    'Metal4': ('Via4',    0.19, 0.22, 0.06),
+    'Metal5': ('TopVia1', 0.42, 0.42, 0.10),
+}
+
+L_MOS = '0.45u'
+LEG_TG = ('88u', 20, '22u', 4)     # nmos w, ng, pmos w, ng
+SIGN_TG = ('90u', 20, '340u', 68)
+
+R_W = '4u'
+L_R = 30.59                        # R, 2.000 kOhm
+L_R_RON = 29.99                    # R - Ron
+L_R_SEL = 30.195                   # R - Ron_sel
+
+R_PITCH = 5.17                     # resistor columns
+TG_PITCH = 6 * R_PITCH             # a leg switch column sits over its P and N slices
+TF_PITCH = 8 * R_PITCH             # termination and feedback column over their four legs
+SIGN_PITCH = 84.0
+GAP = 4.6                          # nmos to pmos: gate contacts and the two gate lines
+BUS = 1.0                          # source and drain buses of a gate
+RISE, LAND = 2.0, 3.0              # Metal3 rises to the switches and their landing contacts
+# Channel tracks are widest where the series element they feed carries the most weight. The
+# ladder inputs carry the whole input current.
+TRACK = {'xp': 10.0, 'xn': 10.0, 'np7': 6.0, 'nn7': 6.0, 'np6': 4.0, 'nn6': 4.0}
+
+# Resistor array: P and N legs interleave bit by bit (ABBA), MSB at the centre. Each pair of
+# slices sits under the switch column of its bit, the first slice drawn S A B, the second B A S.
+PAIRS = [('P0', 'N0'), ('N2', 'P2'), ('P4', 'N4'), ('N6', 'P6'),
+         ('P7', 'N7'), ('N5', 'P5'), ('P3', 'N3'), ('N1', 'P1')]
+TF_CELLS = [('Fp', 'A'), ('Fp', 'B'), ('Tp', 'A'), ('Tp', 'B'),
+            ('Tn', 'B'), ('Tn', 'A'), ('Fn', 'B'), ('Fn', 'A')]
+
+# Offsets inside a switch column, from its nmos' left edge
+X_LEG_RISE = [2 * R_PITCH, 3 * R_PITCH]          # over the B segments of its two slices
+X_TF_RISE = {'fbp': 3.0, 'lpt': 5.9, 'fbn': 2 * R_PITCH, 'lnt': 3 * R_PITCH}
+X_SIGN = {'inp': 3.0, 'inn': 6.0, 'xp': 9.0, 'xn': 12.0}
+RAIL_CUTS = [(0.3, 1.7), (7.3, 8.6), (11.9, 13.9), (21.8, 24.8)]
+
+ly = db.Layout()
+ly.dbu = 0.001
+top = ly.create_cell('mul_core')
+ONE = db.DTrans()
+
+
+# -----------------------------------------------------------------------------
+# Helpers
+# -----------------------------------------------------------------------------
+def snap(v):
+    return round(v / 0.005) * 0.005
+
+
+def box(t, layer, x1, y1, x2, y2):
+    top.shapes(ly.layer(*LAYER[layer])).insert(t * db.DBox(x1, y1, x2, y2))
+
+
+def label(layer, x, y, text, purpose=PIN):
+    top.shapes(ly.layer(LAYER[layer][0], purpose)).insert(db.DText(text, x, y))
+
+
+_cells = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in _cells:
+        _cells[key] = ly.create_cell(name, 'SG13_dev', params)
+    return _cells[key]
+
+
+def place(t, cell, x=0.0, y=0.0, mirror=False):
+    top.insert(db.DCellInstArray(cell.cell_index(), t * db.DTrans(0, mirror, x, y)))
+
+
+def via(t, x, y, bottom, top_layer):
+    """Single kit via stack, for gates and taps; its own pads are under the minimum area."""
+    place(t, pcell('via_stack', b_layer=bottom, t_layer=top_layer, vn_columns=1, vn_rows=1), x, y)
+    small = METALS[:5]
+    first = small.index(bottom) if bottom in small else 0
+    last = small.index(top_layer) if top_layer in small else -1
+    for layer in small[first:last + 1]:
+        box(t, layer, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
+
+
+def contact(b, bottom, top_layer):
+    """Full cut arrays between every pair of metals from bottom to top over the box b."""
+    levels = METALS[METALS.index(bottom):METALS.index(top_layer) + 1]
+    for layer in levels:
+        grow = 0.42 if layer == 'TopMetal1' else 0.0
+        box(ONE, layer, b.left - grow, b.bottom - grow, b.right + grow, b.top + grow)
+    for layer in levels[:-1]:
+        cut, a, s, e = CUT[layer]
+        nx = int((b.width() - 2 * e + s) // (a + s))
+        ny = int((b.height() - 2 * e + s) // (a + s))
+        sx = s
+        if nx > 3 and ny > 3 and layer != 'Metal5':
+            sx = 0.29                              # V*.b1: wider in one direction past 3 x 3
+            nx = int((b.width() - 2 * e + sx) // (a + sx))
+        assert nx > 0 and ny > 0, (b, layer)
+        x0 = snap(b.center().x - (nx * a + (nx - 1) * sx) / 2)
+        y0 = snap(b.center().y - (ny * a + (ny - 1) * s) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                x, y = x0 + i * (a + sx), y0 + j * (a + s)
+                box(ONE, cut, x, y, x + a, y + a)
+
+
+def gbox(t, x1, y1, x2, y2):
+    return t * db.DBox(x1, y1, x2, y2)
+
+
+def pt(t, x, y):
+    p = t * db.DPoint(x, y)
+    return p.x, p.y
+
+
+def line(layer, x, y1, y2, width):
+    box(ONE, layer, x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
+
+
+def stripes(cell, layer):
+    region = db.Region(cell.begin_shapes_rec(ly.layer(*layer))).merged()
+    return sorted((p.bbox().to_dtype(ly.dbu) for p in region.each()), key=lambda b: b.left)
+
+
+# -----------------------------------------------------------------------------
+# Transmission gate: nmos, gap with gate lines, pmos, taps
+# -----------------------------------------------------------------------------
+def tg_size(size):
+    wn, ngn, wp, ngp = size
+    n = pcell('nmosHV', w=wn, l=L_MOS, ng=ngn)
+    p = pcell('pmosHV', w=wp, l=L_MOS, ng=ngp)
+    sn, sp = stripes(n, (8, 0)), stripes(p, (8, 0))
+    h = max(sn[0].top, sp[0].top)
+    return n, p, sn, sp, h + 0.7 + BUS             # ..., top of bus B
+
+
+def tg(t, size, gate_n, gate_p, flip=False):
+    """Bus A (sources) at the bottom, bus B (drains) at the top; flip swaps them in place.
+    Returns the tap and gate-via points in the top cell's frame."""
+    n, p, sn, sp, y_top = tg_size(size)
+    if flip:
+        t = t * db.DTrans(0, True, 0, y_top - 1.4)
+    gn, gp = stripes(n, (5, 0)), stripes(p, (5, 0))
+    xn_r = sn[-1].right + 0.07
+    xp0 = xn_r + GAP
+    xp_r = xp0 + sp[-1].right + 0.07
+    fn, fp = sn[0].top, sp[0].top
+    yb = y_top - BUS
+    gate_x = [xn_r + 1.7, xn_r + 2.9]
+    place(t, n)
+    place(t, p, xp0)
+
+    # source stripes to bus A, drain stripes to bus B
+    for dx, device in ((0.0, sn), (xp0, sp)):
+        for i, s in enumerate(device):
+            if i % 2 == 0:
+                box(t, 'Metal1', dx + s.left, -1.4, dx + s.right, 0.1)
+            else:
+                box(t, 'Metal1', dx + s.left, s.top - 0.1, dx + s.right, y_top)
+    box(t, 'Metal1', sn[0].left, -1.4, xp0 + sp[-1].right, -0.4)
+    box(t, 'Metal1', sn[1].left, yb, xp0 + sp[-2].right, y_top)
+
+    # gate straps, each to its line (the nmos by a dogleg below the pmos strap)
+    box(t, 'GatPoly', gn[0].left, fn + 0.13, xn_r + 0.65, fn + 0.48)
+    via(t, xn_r + 0.5, fn + 0.33, 'GatPoly', 'Metal2')
+    box(t, 'Metal2', xn_r + 0.35, fn / 2 - 0.15, xn_r + 0.65, fn + 0.43)
+    box(t, 'Metal2', xn_r + 0.35, fn / 2 - 0.15, gate_x[gate_n] + 0.15, fn / 2 + 0.15)
+    via(t, gate_x[gate_n], fn / 2, 'Metal2', 'Metal4')
+    box(t, 'GatPoly', xp0 - 0.65, fp + 0.13, xp0 + gp[-1].right, fp + 0.48)
+    via(t, xp0 - 0.5, fp + 0.33, 'GatPoly', 'Metal2')
+    box(t, 'Metal2', gate_x[gate_p] - 0.15, fp + 0.18, xp0 - 0.35, fp + 0.48)
+    via(t, gate_x[gate_p], fp + 0.33, 'Metal2', 'Metal4')
+
+    # substrate tie beside the nmos, well tie beside the pmos
+    place(t, pcell('ptap1', w='1u', l='1u'), -2.0, fn / 2 - 0.5)
+    box(t, 'Metal1', -1.92, fn / 2 - 0.42, -1.08, fn / 2 + 0.42)
+    via(t, -1.5, fn / 2, 'Metal1', 'Metal5')
+    place(t, pcell('ntap1', w='1u', l='1u'), xp_r + 1.0, fp / 2 - 0.5)
+    via(t, xp_r + 1.5, fp / 2, 'Metal1', 'Metal5')
+    y_well = -0.62
+    if xp_r - xp0 > 20.0:
+        # a wide pmos also gets a well tie along its source bus (LU.a, 20 um)
+        place(t, pcell('ntap1', w='%.2fu' % (xp_r - xp0), l='1u'), xp0, -2.7)
+        box(t, 'Metal1', xp_r - 0.5, -2.62, xp_r + 1.65, -1.78)
+        box(t, 'Metal1', xp_r + 1.35, -2.62, xp_r + 1.65, fp / 2)
+        y_well = -3.32
+    box(t, 'NWell', xp0 - 0.62, y_well, xp_r + 2.62, fp + 0.62)
+
+    vss_points.append(pt(t, -1.5, fn / 2))
+    vdd_points.append(pt(t, xp_r + 1.5, fp / 2))
+    return {'lines': [pt(t, x, 0)[0] for x in gate_x],
+            'gates': [pt(t, gate_x[gate_n], fn / 2), pt(t, gate_x[gate_p], fp + 0.33)],
+            'right': xp_r + 2.62}
+
+
+def unit(t, size, lower, upper, join):
+    """Two gates stacked, lower/upper = (line of the nmos gate, line of the pmos gate, flip).
+    Bus spans are in the unit's own frame: bottom, the two middle ones, top."""
+    n, p, sn, sp, y_top = tg_size(size)
+    stack = y_top + 2.0
+    gates = [tg(t, size, *lower), tg(t * db.DTrans(0, stack), size, *upper)]
+    if join:
+        xp0 = sn[-1].right + 0.07 + GAP
+        box(t, 'Metal1', sn[1].left, y_top - BUS, xp0 + sp[-2].right, stack - 0.4)
+    return {'gates': gates, 'bottom': (-1.4, -0.4), 'low': (y_top - BUS, y_top),
+            'up': (stack - 1.4, stack - 0.4), 'top': (stack + y_top - BUS, stack + y_top)}
+
+
+def gate_lines(columns, names):
+    """Metal4 line of each gate net of a column, from its lowest to its highest via."""
+    for k, name in enumerate(names):
+        x = columns[0]['gates'][0]['lines'][k]
+        ys = [y for u in columns for g in u['gates'] for xg, y in g['gates'] if abs(xg - x) < 1e-6]
+        lines.append((name, x, min(ys), max(ys)))
+
+
+def land(t, x, span, net):
+    """Rise of a net onto a bus of a unit: its landing contact and its upper end."""
+    b = gbox(t, x - LAND / 2, span[0], x + LAND / 2, span[1])
+    contact(b, 'Metal1', 'Metal3')
+    rises[net] = (b.center().x, b.center().y)
+
+
+# -----------------------------------------------------------------------------
+# Resistor array, channel and switch rows, bottom to top
+# -----------------------------------------------------------------------------
+vss_points, vdd_points, lines, rises = [], [], [], {}
+rail_cuts = {'sump': [], 'sumn': [], 'dump': []}
+stubs = {}                         # net -> [(x, y of the top head)]
+heads = {}                         # lp and ln -> (x, y of the top head)
+
+x_sign = 2.03
+x_tf = x_sign + SIGN_PITCH
+x_legs = [x_tf + TF_PITCH + TG_PITCH * j for j in range(len(PAIRS))]
+
+
+def rppd(x, length):
+    place(ONE, pcell('rppd', w=R_W, l='%.3fu' % length, b=0), x, 0.0)
+    return length + 0.13                           # bottom of the top head's Metal1
+
+
+def dummy(x):
+    """Shorted dummy on the substrate, dropped by LVS."""
+    y2 = rppd(x, L_R) + 0.3
+    box(ONE, 'Metal1', x + 1.8, -4.0, x + 2.2, y2)
+    place(ONE, pcell('ptap1', w='1u', l='1u'), x + 1.5, -4.5)
+
+
+def jumper(x_a, x_b):
+    box(ONE, 'Metal1', min(x_a, x_b) + 0.02, -0.43, max(x_a, x_b) + 3.98, -0.13)
+
+
+def bit_slice(x, cell, reverse):
+    """One bit of one ladder: series segment S, then the leg A (from the node) and B (to the switch)."""
+    side, bit = cell[0].lower(), int(cell[1])
+    step = -R_PITCH if reverse else R_PITCH
+    x_s = x + 2 * R_PITCH if reverse else x
+    x_a, x_b = x_s + step, x_s + 2 * step
+    node = 'n%s%d' % (side, bit)
+
+    # series segment: upper end on the track of the bit above, lower end over its body to the leg
+    y_head = rppd(x_s, L_R_SEL if bit == 7 else L_R)
+    stub(('x' + side) if bit == 7 else 'n%s%d' % (side, bit + 1), x_s + 2.0, y_head)
+    x_strip = x_s + 2.0
+    box(ONE, 'Metal1', x_s + 0.3, -1.7, x_s + 3.7, -0.13)
+    contact(db.DBox(x_s + 0.5, -1.6, x_s + 3.5, -0.2), 'Metal1', 'Metal2')
+    box(ONE, 'Metal2', x_strip - 1.5, -1.6, x_strip + 1.5, 32.8)
+    box(ONE, 'Metal2', min(x_strip, x_a + 2.0) - 1.5, 31.4, max(x_strip, x_a + 2.0) + 1.0, 32.8)
+    contact(db.DBox(x_a + 1.0, 31.4, x_a + 3.0, 32.8), 'Metal1', 'Metal2')
+
+    # leg: node at A's top, joint at the bottom, switch node at B's top
+    stub(node, x_a + 2.0, rppd(x_a, L_R))
+    heads['l%s%d' % (side, bit)] = (x_b + 2.0, rppd(x_b, L_R_RON))
+    jumper(x_a, x_b)
+
+
+def stub(net, x, y_head):
+    stubs.setdefault(net, []).append((x, y_head))
+
+
+# array
+dummy(x_tf - 2.0 - R_PITCH)
+x = x_tf - 2.0
+for k, (cell, part) in enumerate(TF_CELLS):
+    xk = x + R_PITCH * k
+    side = cell[1]
+    if part == 'A':
+        stub('n%s0' % side if cell[0] == 'T' else 'out' + side, xk + 2.0, rppd(xk, L_R))
+    else:
+        stub(('fb' + side) if cell[0] == 'F' else 'l%st' % side, xk + 2.0, rppd(xk, L_R_RON))
+for k in range(0, len(TF_CELLS), 2):
+    jumper(x + R_PITCH * k, x + R_PITCH * (k + 1))
+for j, (first, second) in enumerate(PAIRS):
+    x = x_legs[j] - 2.0
+    bit_slice(x, first, False)
+    bit_slice(x + 3 * R_PITCH, second, True)
+dummy(x_legs[-1] - 2.0 + 6 * R_PITCH)
+
+# feedback capacitors beside the feedback legs, under the sign selector
+cmim = pcell('cmim', w='25.8u', l='25.8u')
+x_cf = {'n': 2.6, 'p': 33.6}
+for x in x_cf.values():
+    place(ONE, cmim, x, 0.6)
+
+# channel: packed rows of Metal2 tracks; Metal1 stubs from the heads climb to them
+rows = []                          # [height, [(net, x1, x2)]]
+for net in sorted(stubs, key=lambda n: min(x for x, _ in stubs[n])):
+    xs = [x for x, _ in stubs[net]]
+    if net in X_TF_RISE:
+        xs.append(x_tf + X_TF_RISE[net])
+    if net[0] == 'x':
+        xs.append(x_sign + X_SIGN[net])
+    if net.startswith('out'):
+        xs.append(x_cf[net[3]] + 20.5)
+    x1, x2 = min(xs) - 1.5, max(xs) + 1.5
+    height = TRACK.get(net, 2.0)
+    for row in rows:
+        if row[0] == height and all(x2 + 1.0 < a or x1 > b + 1.0 for _, a, b in row[1]):
+            row[1].append((net, x1, x2))
+            break
+    else:
+        rows.append([height, [(net, x1, x2)]])
+
+track_y = {}
+y = 33.4
+for height, members in rows:
+    for net, x1, x2 in members:
+        box(ONE, 'Metal2', x1, y, x2, y + height)
+        label('Metal2', x1 + 0.5, y + height / 2, net, 0)
+        track_y[net] = (y, y + height)
+    y += height + 0.8
+y_channel = y
+
+for net, points in stubs.items():
+    y1, y2 = track_y[net]
+    for x, y_head in points:
+        box(ONE, 'Metal1', x - 1.0, y_head, x + 1.0, y2)
+        contact(db.DBox(x - 1.0, y1, x + 1.0, y2), 'Metal1', 'Metal2')
+
+# switch rows
+Y_P = y_channel + 28.0             # P row: N row units mirrored, sump rail below, dump rail above
+Y_N = Y_P + 6.0
+
+# sign selector: xp unit in the P band, xn unit in the N band; sgn on line 0 and sgnb on line 1
+y_top_sign = tg_size(SIGN_TG)[4]
+t_xp = db.DTrans(x_sign, Y_P - (2 * y_top_sign + 2.0))
+t_xn = db.DTrans(x_sign, Y_N + 1.4)
+u_xp = unit(t_xp, SIGN_TG, (0, 1, False), (1, 0, True), True)
+u_xn = unit(t_xn, SIGN_TG, (0, 1, False), (1, 0, True), True)
+gate_lines([u_xp, u_xn], ('sgn', 'sgnb'))
+land(t_xp, X_SIGN['xp'], u_xp['low'], 'xp')
+land(t_xn, X_SIGN['xn'], u_xn['low'], 'xn')
+for name, (t1, u1, s1), (t2, u2, s2) in (('inp', (t_xp, u_xp, 'bottom'), (t_xn, u_xn, 'top')),
+                                          ('inn', (t_xp, u_xp, 'top'), (t_xn, u_xn, 'bottom'))):
+    x = X_SIGN[name]
+    a = gbox(t1, x - RISE / 2, u1[s1][0], x + RISE / 2, u1[s1][1])
+    b = gbox(t2, x - RISE / 2, u2[s2][0], x + RISE / 2, u2[s2][1])
+    contact(a, 'Metal1', 'Metal3')
+    contact(b, 'Metal1', 'Metal3')
+    line('Metal3', a.center().x, a.bottom, b.top, RISE)
+    # the port sits halfway, so that both gates of the net see the same wire
+    label('Metal3', a.center().x, (a.center().y + b.center().y) / 2, name)
+
+# termination and feedback column, then the leg columns; P row units are N row units mirrored
+columns = [('tf', x_tf)] + [(int(first[1]), x) for (first, _), x in zip(PAIRS, x_legs)]
+for bit, x in columns:
+    if bit == 'tf':
+        lower, upper, join, names = (0, 1, True), (0, 1, False), False, ('vdd', 'vss')
+    else:
+        lower, upper, join, names = (1, 0, False), (0, 1, False), True, ('b%d' % bit, 'bb%d' % bit)
+    units = []
+    for side, t in (('p', db.DTrans(0, True, x, Y_P)), ('n', db.DTrans(x, Y_N))):
+        u = unit(t, LEG_TG, lower, upper, join)
+        units.append(u)
+        for x1, x2 in RAIL_CUTS:
+            for rail, span in (('dump', u['bottom']), ('sum' + side, u['top'])):
+                rail_cuts[rail].append(gbox(t, x1, span[0], x2, span[1]))
+        if bit == 'tf':
+            land(t, X_TF_RISE['fb' + side], u['up'], 'fb' + side)
+            land(t, X_TF_RISE['l%st' % side], u['low'], 'l%st' % side)
+        else:
+            pair = PAIRS[[int(a[1]) for a, _ in PAIRS].index(bit)]
+            k = [c[0].lower() for c in pair].index(side)
+            land(t, X_LEG_RISE[k], u['low'], 'l%s%d' % (side, bit))
+    gate_lines(units, names)
+x_right = x_legs[-1] + units[0]['gates'][0]['right']
+
+# rises: channel tracks and B heads up to their landings
+for net, (x, y_land) in rises.items():
+    if net in heads:
+        x_head, y_head = heads[net]
+        assert abs(x_head - x) < 1e-6, (net, x_head, x)
+        box(ONE, 'Metal1', x - 1.98, y_head, x + 1.98, y_head + 1.7)
+        contact(db.DBox(x - 1.75, y_head + 0.3, x + 1.75, y_head + 1.7), 'Metal1', 'Metal3')
+        y_from = y_head + 0.3
+        label('Metal3', x, y_head + 5.0, net, 0)
+    else:
+        y1, y2 = track_y[net]
+        contact(db.DBox(x - RISE / 2, y1, x + RISE / 2, y2), 'Metal2', 'Metal3')
+        y_from = y1
+    line('Metal3', x, y_from, y_land, RISE)
+
+# -----------------------------------------------------------------------------
+# Supplies, gate lines, rails and Cf plates
+# -----------------------------------------------------------------------------
+y_vss, y_vdd = Y_P - 25.5, Y_N + 25.5
+box(ONE, 'Metal5', 0.0, y_vss - 0.5, x_right, y_vss + 0.5)
+box(ONE, 'Metal5', 0.0, y_vdd - 0.5, x_right, y_vdd + 0.5)
+label('Metal5', 1.0, y_vdd, 'vdd')
+for points, y_rail in ((vss_points, y_vss), (vdd_points, y_vdd)):
+    by_x = {}
+    for x, y in points:
+        by_x.setdefault(round(x, 3), []).append(y)
+    for x, ys in by_x.items():
+        line('Metal5', x, y_rail, max(ys) if y_rail < min(ys) else min(ys), 0.4)
+x, y = vss_points[0]
+box(ONE, 'Metal1', x - 0.42, y - 0.42, x + 0.42, y + 0.42)
+label('Metal1', x, y, 'vss')
+
+for name, x, y1, y2 in lines:
+    if name == 'vdd':
+        y2 = y_vdd
+        via(ONE, x, y_vdd, 'Metal4', 'Metal5')
+    if name == 'vss':
+        y1 = y_vss
+        via(ONE, x, y_vss, 'Metal4', 'Metal5')
+    line('Metal4', x, y1 - 0.1, y2 + 0.1, 0.4)
+    if name not in ('vdd', 'vss'):
+        label('Metal4', x, (y1 + y2) / 2, name)
+
+# rails on TopMetal1, ports at the MSB column
+rail_y = {'sump': (Y_P - 24.0, Y_P - 12.0), 'dump': (Y_P - 3.0, Y_N + 3.0),
+          'sumn': (Y_N + 12.0, Y_N + 24.0)}
+x_star = x_legs[PAIRS.index(('P7', 'N7'))] + TG_PITCH / 2
+for name, (y1, y2) in rail_y.items():
+    box(ONE, 'TopMetal1', x_tf - 2.0, y1, x_right, y2)
+    label('TopMetal1', x_star, (y1 + y2) / 2, name)
+    for b in rail_cuts[name]:
+        contact(b, 'Metal1', 'TopMetal1')
+
+# Cf top plates: up and over the sign selector on TopMetal2 to the ends of their rails
+for side, x in x_cf.items():
+    y_rail = sum(rail_y['sum' + side]) / 2
+    box(ONE, 'TopMetal1', x + 3.0, 20.0, x + 13.0, 31.0)
+    via(ONE, x + 8.0, 29.5, 'TopMetal1', 'TopMetal2')
+    box(ONE, 'TopMetal2', x + 7.0, 28.5, x + 9.0, y_rail + 1.0)
+    box(ONE, 'TopMetal2', x + 7.0, y_rail - 1.0, x_tf + 1.0, y_rail + 1.0)
+    via(ONE, x_tf, y_rail, 'TopMetal1', 'TopMetal2')
+
+# Cf bottom plates: Metal5 up to the output tracks; the output ports sit at the feedback legs
+for side, x in x_cf.items():
+    y1, y2 = track_y['out' + side]
+    box(ONE, 'Metal5', x + 19.5, 25.0, x + 21.5, y2)
+    contact(db.DBox(x + 19.5, y1, x + 21.5, y2), 'Metal2', 'Metal5')
+    label('Metal2', stubs['out' + side][0][0], (y1 + y2) / 2, 'out' + side)
+
+# thick gate oxide over both switch rows
+box(ONE, 'ThickGateOx', -0.5, Y_P - 20.0, x_right + 0.5, Y_N + 20.0)
+
+# -----------------------------------------------------------------------------
+# Write
+# -----------------------------------------------------------------------------
+os.makedirs(os.path.dirname(OUT) or '.', exist_ok=True)
+ly.write(OUT)
+shutil.rmtree(TMP, ignore_errors=True)
+b = top.dbbox()
+print('mul_core: %.1f x %.1f um, %.0f um2 -> %s' % (b.width(), b.height(), b.width() * b.height(), OUT))
