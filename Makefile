@@ -16,6 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS := build/gds/mul_core.gds
+PEX := build/pex/mul_core.spice
 
 .PHONY: all venv run test pytest signoff pending clean
 
@@ -38,7 +39,7 @@ run: venv
 pytest: venv
 	python3 -m pytest -q tests
 
-signoff: venv layout
+signoff: venv layout pex
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; start=$$(date +%s); \
 	  signoff run $$config; \
@@ -53,8 +54,16 @@ pending:
 rules: $(GDS)
 	$(PYTHON_EXE) scripts/layout_rules.py $(GDS)
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot pex
 layout: $(GDS)
+
+# Magic's extraction by signoff, with parallel fingers merged for simulation speed
+pex: $(PEX)
+
+$(PEX): $(GDS) cells/mul_core.spice signoff/mul_core.toml scripts/merge_fingers.py
+	signoff extract signoff/mul_core.toml mul_core
+	@mkdir -p $(dir $@)
+	python3 scripts/merge_fingers.py build/extracted/mul_core.spice $@
 
 $(GDS): layout/mul_core.py
 	$(PYTHON_EXE) layout/mul_core.py $@

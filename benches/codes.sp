@@ -7,7 +7,8 @@
 .include inc/weight_logic.inc
 .include inc/drv_force.inc
 .param vdd=3.3 vdd_logic=1.2
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
+* KLU because the extracted core's coupling capacitors fill the matrix: 18 s a sweep, not 76 s
 
 * supplies and enable
 Vdd vdd_s 0 {vdd}

@@ -10,7 +10,7 @@
 .param w0=255 en0=1
 .include inc/drv_guess.inc
 .param vdd=3.3 vdd_logic=1.2
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 Vdd vdd_s 0 {vdd}
 Vdl vdl_s 0 {vdd_logic}

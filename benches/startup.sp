@@ -6,7 +6,7 @@
 .include inc/bench_io.inc
 .include inc/weight_logic.inc
 .param vdd=3.3 vdd_logic=1.2 wt=0 t_vdd=1n t_vdl=0.5u vdl_on=1 t_drop=100u
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 * 1 TOhm from every node to ground: while the supplies ramp, ladder nodes float behind transmission
 * gates that are off (without it the ramp stopped with "timestep too small" at ss_cold);
 * 1.65 V / 1 TOhm = 1.65 pA, against 125 uA of leg current or nA of sleep current

@@ -10,7 +10,7 @@
 .param w0=0 en0=1
 .include inc/drv_guess.inc
 .param vdd=3.3 vdd_logic=1.2
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 * 1 TOhm from every node to ground: with the weight at 0 the ladders' nodes hang behind
 * transmission gates that the first Newton iterations see off; without it the operating point at tt
 * failed (gmin stepping, source stepping and the transient fallback). 1.65 pA against 125 uA.
