@@ -39,7 +39,7 @@ run: venv
 pytest: venv
 	python3 -m pytest -q tests
 
-signoff: venv layout pex
+signoff: venv layout pex $(WIRES)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; start=$$(date +%s); \
 	  signoff run $$config; \
@@ -53,6 +53,16 @@ pending:
 .PHONY: rules
 rules: $(GDS)
 	$(PYTHON_EXE) scripts/layout_rules.py $(GDS)
+
+# wire resistance from the drawn core: build/wires is checked against the committed file
+.PHONY: wires
+WIRES := build/wires/mul_core_wires.txt
+wires: $(WIRES)
+	cp $(WIRES) layout/mul_core_wires.txt
+
+$(WIRES): venv $(GDS) scripts/wire_res.py
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) scripts/wire_res.py $(GDS) $@
 
 .PHONY: layout layout-plot pex
 layout: $(GDS)

@@ -318,6 +318,13 @@ def bit_slice(x, cell, reverse):
     stub(node, x_a + 2.0, rppd(x_a, L_R))
     heads['l%s%d' % (side, bit)] = (x_b + 2.0, rppd(x_b, L_R_RON))
     jumper(x_a, x_b)
+    name_net('j%s%d' % (side, bit), (x_a + x_b) / 2 + 2.0, -0.28)
+
+
+def name_net(text, x, y):
+    """An inner net's name, as a plain text on the Metal1 jumper: it names the net in the extraction
+    and for the wire script without making it a port."""
+    top.shapes(ly.layer(*LAYER['Metal1'])).insert(db.DText(text, x, y))
 
 
 def stub(net, x, y_head):
@@ -336,6 +343,8 @@ for k, (cell, part) in enumerate(TF_CELLS):
         stub(('fb' + side) if cell[0] == 'F' else 'l%st' % side, xk + 2.0, rppd(xk, L_R_RON))
 for k in range(0, len(TF_CELLS), 2):
     jumper(x + R_PITCH * k, x + R_PITCH * (k + 1))
+    kind, side = TF_CELLS[k][0]
+    name_net('jf' + side if kind == 'F' else 'j%st' % side, x + R_PITCH * k + 4.585, -0.28)
 for j, (first, second) in enumerate(PAIRS):
     x = x_legs[j] - 2.0
     bit_slice(x, first, False)
