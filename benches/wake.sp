@@ -1,12 +1,7 @@
 * wake: power-down, then the enable rises; weights +255 and 0 at +1 V DC input
-*
-* Two transients, one for each weight. The multiplier starts asleep (en = 0) and stays so for 1 us;
-* the sleep supply current is the mean of both supplies' currents over 0.6..0.95 us. The enable
-* line rises at 1 us (bench-side edge); the post script takes wake_ns as the time until the
-* differential output is within 1% FS (10 mV) of its final value and each output within 10 mV of
-* VCM +- half the ideal product, and stays there (an output stuck away from VCM never arrives).
-* Active power: both supplies, awake and settled, over the last 100 ns of the weight-255 run.
-* The bench's bias current comes from its own supply and is in neither figure.
+* ----------------------------------------------------------------------------------------------
+* wake.sp: wake time, output common mode at wake, active and sleep power
+* ----------------------------------------------------------------------------------------------
 .include ../cells/mul_top.spice
 .include inc/bench_io.inc
 .include inc/weight_logic.inc
@@ -25,6 +20,9 @@ Vinn inn_s vcm_s dc -0.5
 
 xtop inp inn outp outn vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0 vdd vdd_logic 0 mul_top
 
+* Asleep for 1 us, then en rises at the bench side. Sleep current is the mean over 0.6..0.95 us
+* and active power the last 100 ns of the weight-255 run, both supplies and never the bench's
+* bias source. The post script takes wake_ns and vcm_excursion_v from the tables.
 .control
 set num_threads=1
 * last resort of an operating point: 4 us of transient in 5 ns steps, no supply ramp (why: doc/notes/codes-dc-sweep-convergence.md)
@@ -46,6 +44,8 @@ echo "p_active_mw = $&p_active_mw"
 echo "i_sleep_ua = $&i_sleep_ua"
 echo "v_ibias_sleep = $&v_ibias_sleep"
 wrdata wake_255.dat v(outp) v(outn) v(vcm)
+
+* weight 0
 alterparam wt=0
 reset
 tran 0.2n 1600n 0 0.5n

@@ -19,6 +19,7 @@ Definitions (full scale FS = 1 V differential output, 1 LSB = FS/256):
   (y(255) - y(-255))/510, less 1; the figure is the smallest. A falling transfer (vin = -1 V) has
   negative steps and a negative slope, so its ratios are positive too.
 - settling: the time after an edge at which the signal last leaves its tolerance band.
+- common-mode excursion at wake: the largest |(outp + outn)/2 - vcm| after the enable edge.
 - THD: harmonics 2..5 against the fundamental, from the DFT of a whole number of periods.
 """
 import os
@@ -272,9 +273,20 @@ def side_settle(t, outp, outn, vcm, product, t0, tol):
                settle_time(t, outn, t0, vcm - product / 2, tol))
 
 
+def cm_excursion(t, outp, outn, vcm, t0):
+    """Largest |(outp + outn)/2 - vcm| from t0 on, against the vcm sample of the same instant (V)."""
+    t = np.asarray(t, dtype=float)
+    after = t >= t0
+    if np.count_nonzero(after) < 2:
+        raise MeasureError(f"fewer than 2 samples after the edge at {t0:g} s")
+    common = (np.asarray(outp, dtype=float) + np.asarray(outn, dtype=float)) / 2 - np.asarray(vcm, dtype=float)
+    return float(np.max(np.abs(common[after])))
+
+
 def run_wake(folder):
     figures = {}
     worst = None
+    worst_cm = None
     for w in (255, 0):
         table = read_table(os.path.join(folder, f"wake_{w}.dat"))
         t = next(iter(table.values()))
@@ -284,7 +296,11 @@ def run_wake(folder):
         seconds = side_settle(t, outp, outn, vcm_final, w / 256 * 1.0, t0, 0.01 * FS)
         figures[f"wake_ns_w{w}"] = seconds * 1e9
         worst = seconds if worst is None else max(worst, seconds)
+        excursion = cm_excursion(t, outp, outn, vcm, t0)
+        figures[f"vcm_excursion_v_w{w}"] = excursion
+        worst_cm = excursion if worst_cm is None else max(worst_cm, excursion)
     figures["wake_ns"] = worst * 1e9
+    figures["vcm_excursion_v"] = worst_cm
     return figures
 
 

@@ -255,6 +255,71 @@ def test_side_settle_takes_the_slower_side():
         assert seconds == pytest.approx(30e-9 * math.log(25), rel=0.02)
 
 
+# --- wake ----------------------------------------------------------------------------------------
+
+def wake_outputs(w, bump, t_bump=40e-9, vcm=1.485):
+    """Outputs of a wake at weight w: asleep at vcm until 1 us, then the difference settles to
+    w/256 V (tau 10 ns) while both outputs move together by `bump` V at 1 us + t_bump and return."""
+    t = np.linspace(0, 1.6e-6, 16001)
+    after = np.clip(t - 1e-6, 0, None)
+    diff = w / 256 * (1 - np.exp(-after / 10e-9))
+    common = bump * (after / t_bump) * np.exp(1 - after / t_bump)      # peak `bump` at 1 us + t_bump
+    return t, vcm + common + diff / 2, vcm + common - diff / 2, np.full_like(t, vcm)
+
+
+def test_cm_excursion_of_a_known_bump_at_full_weight():
+    t, outp, outn, vcm = wake_outputs(255, 0.85)
+    assert measure.cm_excursion(t, outp, outn, vcm, 1e-6) == pytest.approx(0.85, rel=0.01)
+
+
+def test_cm_excursion_takes_the_magnitude_of_a_dip():
+    t, outp, outn, vcm = wake_outputs(0, -0.3)
+    assert measure.cm_excursion(t, outp, outn, vcm, 1e-6) == pytest.approx(0.3, rel=0.01)
+
+
+def test_cm_excursion_follows_vcm_and_ignores_sleep():
+    t, outp, outn, vcm = wake_outputs(255, 0.0)
+    drift = 0.2 * t / t[-1]                     # VCM drifting with its supply: no excursion
+    spike = 0.5 * (t < 0.5e-6)                  # outputs away from VCM before the enable edge
+    value = measure.cm_excursion(t, outp + drift + spike, outn + drift + spike, vcm + drift, 1e-6)
+    assert value == pytest.approx(0.0, abs=1e-9)
+
+
+def test_command_wake_prints_the_worse_excursion_in_either_order(tmp_path):
+    for bump_255, bump_0 in ((0.9, 0.4), (0.4, 0.9)):
+        for w, bump in ((255, bump_255), (0, bump_0)):
+            t, outp, outn, vcm = wake_outputs(w, bump)
+            write_table(tmp_path / f"wake_{w}.dat", ["time", "v(outp)", "v(outn)", "v(vcm)"], [t, outp, outn, vcm])
+        done = subprocess.run([sys.executable, SCRIPT, "wake", str(tmp_path)], capture_output=True, text=True)
+        assert done.returncode == 0, done.stderr
+        figures = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
+        assert figures["vcm_excursion_v_w255"] == pytest.approx(bump_255, rel=0.01)
+        assert figures["vcm_excursion_v_w0"] == pytest.approx(bump_0, rel=0.01)
+        assert figures["vcm_excursion_v"] == pytest.approx(0.9, rel=0.01)
+
+
+def test_command_wake_fails_without_a_weight_or_on_a_garbled_table(tmp_path):
+    t, outp, outn, vcm = wake_outputs(255, 0.5)
+    write_table(tmp_path / "wake_255.dat", ["time", "v(outp)", "v(outn)", "v(vcm)"], [t, outp, outn, vcm])
+    done = subprocess.run([sys.executable, SCRIPT, "wake", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "vcm_excursion_v" not in done.stdout
+    with open(os.path.join(CASES, "garbled_step.dat")) as source:
+        (tmp_path / "wake_0.dat").write_text(source.read())
+    done = subprocess.run([sys.executable, SCRIPT, "wake", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "vcm_excursion_v" not in done.stdout
+
+
+def test_command_wake_fails_without_a_vcm_column(tmp_path):
+    for w in (255, 0):
+        t, outp, outn, _ = wake_outputs(w, 0.5)
+        write_table(tmp_path / f"wake_{w}.dat", ["time", "v(outp)", "v(outn)"], [t, outp, outn])
+    done = subprocess.run([sys.executable, SCRIPT, "wake", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "vcm_excursion_v" not in done.stdout
+
+
 # --- THD ----------------------------------------------------------------------------------------
 
 def test_thd_of_a_known_second_harmonic():
