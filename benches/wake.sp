@@ -9,7 +9,7 @@
 * weight and enable at the first operating point (asleep), for the drivers' guesses
 .param w0={wt} en0=0
 .include inc/drv_guess.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 Vdd vdd_s 0 {vdd}
 Vdl vdl_s 0 {vdd_logic}
