@@ -1,11 +1,7 @@
-# The weight multiplier: build, run, test.
-#   make          everything that is built from source: the Python environment and the core's GDS
-#   make run      the main job: the product at typical (bench func) and the code-error curve
-#                 of all 511 weights (bench codes), written to build/codes_curve_tt.csv
-#   make test     pytest, the layout rules, then `signoff run` on every configuration in signoff/,
-#                 then the pending list
-# Needs ngspice 45, the IHP SG13G2 kit under $$PDK_ROOT and the `signoff` command.
-
+# ==================================================================================================
+# Makefile  build, run and test of the weight multiplier
+# ==================================================================================================
+# shell, tools and paths
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 PYTHON ?= python3
@@ -17,11 +13,14 @@ export PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS := build/gds/mul_core.gds
 PEX := build/pex/mul_core.spice
+WIRES := build/wires/mul_core_wires.txt
 
 .PHONY: all venv run test pytest signoff pending clean
 
+# everything built from source
 all: venv layout
 
+# Python environment
 venv: $(VENV)/.done
 
 $(VENV)/.done: requirements.txt
@@ -29,6 +28,7 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# product and code-error curve at typical
 run: venv
 	signoff sim signoff/multiplier.toml func --corner tt --out build/run/func
 	signoff sim signoff/multiplier.toml codes --corner tt --samples 0 --out build/run/codes
@@ -36,6 +36,7 @@ run: venv
 	@echo "== the five worst points of the code-error curve at tt (build/codes_curve_tt.csv)"
 	python3 scripts/measure.py worst build/codes_curve_tt.csv
 
+# tests and sign-off
 pytest: venv
 	python3 -m pytest -q tests
 
@@ -50,13 +51,13 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
+# layout rules of the project
 .PHONY: rules
 rules: $(GDS)
 	$(PYTHON_EXE) scripts/layout_rules.py $(GDS)
 
 # wire resistance from the drawn core: build/wires is checked against the committed file
 .PHONY: wires
-WIRES := build/wires/mul_core_wires.txt
 wires: $(WIRES)
 	cp $(WIRES) layout/mul_core_wires.txt
 
@@ -64,6 +65,7 @@ $(WIRES): venv $(GDS) scripts/wire_res.py
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) scripts/wire_res.py $(GDS) $@
 
+# layout, extraction and plot
 .PHONY: layout layout-plot pex
 layout: $(GDS)
 
@@ -81,6 +83,7 @@ $(GDS): layout/mul_core.py
 layout-plot: $(GDS)
 	$(PYTHON_EXE) scripts/plot_layout.py $(GDS) doc/img/mul_core_layout.png
 
+# test target of CI
 test: pytest rules signoff pending
 
 clean:

@@ -1,39 +1,175 @@
-Second review of the plan: cases and what became of them
-========================================================
+Design review of the weight multiplier
+======================================
 
-Cases read against the plan of record and the specification; each entry says in a line or two
-what the case is, whether it held, and where the project answers it.
+The plan of record was reviewed before any circuit was built (R1 to R9). A second round read the
+plan for cases that a check could pass wrongly (cases 1 to 3), and a third read the work orders for
+the drawn core, the model and the loader (R10 to R14). The corner crossings run before the core was
+drawn added their own findings (X1 to X4). The findings are given in full in the document Design review of the
+plan. Each one is listed below with its severity, the fix or the reason there is
+none, and the test or run that covers it.
 
-1. Start-up and wake at weight 0 could pass with the op-amp latched at a rail
------------------------------------------------------------------------------
+Severity is high where the case breaks a locked row or makes a check pass wrongly, medium where it
+costs margin or CI time, and low where it affects only the record. Figures named in the table come
+from ``signoff run signoff/multiplier.toml`` (extracted core) unless the entry names another run.
 
-Held for the plan. Both rows measured only the differential output against its own final value,
-so two outputs stuck together at one rail, at weight 0, read as settled at once.
+1. Findings
+-----------
 
-Answer: the post script of the ``startup`` and ``wake`` benches (``scripts/measure.py``,
-``side_settle``) times the differential output to its final value *and* each output to
-VCM +- half the ideal product, within 1% FS (10 mV), and fails when an output never arrives.
-The weight-0 cases are kept as rows of the project's own configuration
-(``startup_weight0``, ``wake_weight0`` in ``signoff/multiplier.toml``), and a unit test feeds the
-script two outputs stuck at 0 V and expects a failure.
+The table holds every finding, in the order in which it was raised.
 
-2. No check sees the wire resistance that the code-error row depends on
------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
 
-Held for the plan: extraction is capacitance-only, and 20 Ohm of extra wire in a feedback leg
-moves the gain by 0.5% FS while DRC, LVS and the extracted netlist stay clean.
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - The op-amp's offset times the noise gain shortens the -1/0 and 127/128 steps by 0.66 Vos,
+       so the dnl row fails in some of the 30 samples with a small input pair.
+     - high
+     - sigma(Vos) held under 0.8 mV by a large input pair drawn as four units a side, degenerated
+       loads and long bleeds (0.57 mV over 40 seeds, the op-amp's design decks).
+     - ``codes`` with 30 mismatch samples at tt, worst step and its place printed.
+   * - R2
+     - A feedback TG at the output sits at VCM +-0.5 V and does not track the legs, giving
+       0.2 to 0.3 % FS of swing-dependent gain error.
+     - high
+     - The feedback leg is ``sum - TG - (2R - Ron) - out``, so every TG sits at VCM.
+     - ``ron`` at every corner (ron_fb against ron_leg), ``codes`` gain error at every corner.
+   * - R3
+     - The summing-node capacitance was budgeted at weight 0. At weight 255 every leg TG loads
+       the node, and the phase margin and bandwidth fall.
+     - high
+     - C_sum budgeted at both ends, nmos-heavy leg TGs, Cf 1 pF MIM. The node carries about
+       4.2 pF at weight 255 against 4.0 pF, which is listed as open (csum-budget).
+     - ``stab`` and ``ac`` at weights 0 and 255 at every corner, C_sum from the ``ron`` bench.
+   * - R4
+     - The polarity from the sign selector through the ladders to the op-amp was unstated, and one
+       reading latches the loop.
+     - high
+     - sump (outp's feedback) goes to the op-amp's ``vim``, and the selector crosses at s = 0.
+     - ``func`` at weights +-255 with both input signs.
+   * - R5
+     - The Ron spread budget could not be met, and the sign selector's sensitivity was
+       miscomputed.
+     - high
+     - The tracking rule Ron_sel = 0.65 Ron at equal L and swing, with Ron about 40 Ohm. The
+       127/128 step is still -0.51 LSB at ss_hot because the series arms carry no TG (X1).
+     - ``ron`` and ``codes`` at every corner.
+   * - R6
+     - At weight 0 in sleep the summing nodes and outputs float toward a rail, and wake can stick.
+     - high
+     - The op-amp clamps both outputs to ``dump`` in sleep.
+     - ``wake`` and ``startup`` at weights 0 and 255 at every corner.
+   * - R7
+     - Without vdd_logic the enable shifter holds a random state and leaves the op-amp half on.
+     - high
+     - ``mul_drv_en`` holds en3 low while vdd_logic is absent. The weight drivers got a power-up
+       bias against a 777 uA crowbar found on the way.
+     - ``startup``: en3 and the vdd current without vdd_logic, both supply orders.
+   * - R8
+     - In sleep the bench's bias current has nowhere to go and drives ``ibias`` to a rail.
+     - medium
+     - The reference diode keeps sinking the bias current in sleep, and only the output branches
+       are switched.
+     - ``wake``: the ibias voltage in sleep and a positive sleep current.
+   * - R9
+     - A failed operating point in the 511-weight sweep silently becomes a transient with
+       metastable latches, and the sweep costs most of CI.
+     - high
+     - One nested ``.dc`` a corner. A point with a driver off its rail or in the wrong state
+       voids the sweep (codes_bad_points, max 0).
+     - ``codes`` at every corner and in every sample, the tests of ``scripts/measure.py``.
+   * - Case 1
+     - Start-up and wake at weight 0 pass with both outputs latched at one rail, because only the
+       differential output was timed.
+     - high
+     - Each output is also timed to VCM +- half the ideal product, within 1 % FS, and an output
+       that never arrives fails.
+     - Own rows startup_weight0 and wake_weight0; a test of the post script with both outputs
+       stuck at 0 V.
+   * - Case 2
+     - Extraction is capacitance-only, so no check sees the wire resistance that the code error
+       depends on.
+     - high
+     - ``scripts/wire_res.py`` computes every wire of the drawn core from its geometry and the
+       kit's sheet and cut resistances, and the ``wires`` bench inserts them into the extracted
+       core.
+     - Own rows wire_code_error and wire_msb_step at tt and ss_hot.
+   * - Case 3
+     - The serial loader's bit order and load timing were undefined.
+     - medium
+     - s first, then m7 down to m0, each sampled on a rising ``clk``. On a later rising ``clk``
+       with ``ld`` high the nine bits go to ``w`` at once. The loader is not built yet.
+     - The loader's self-checking bench (pending, mul_loader).
+   * - R10
+     - Once the core is drawn, a slip in its schematic changes no simulation, and LVS cannot see
+       the on-resistance correction (under its 1 % tolerance).
+     - high
+     - Core faults are planted in the layout script. The drawn core's own row measures each
+       corrected leg against the termination leg.
+     - Row leg_spread of ``signoff/mul_core.toml`` at every corner (a dropped correction reads
+       +0.97 %).
+   * - R11
+     - The model takes its values from the netlist of its own transistor sweep, so a fault moves
+       both and model_agreement cannot catch it.
+     - medium
+     - A row of the project's own on a figure of the model, with the model's fault aimed at it.
+       Not built yet.
+     - The model's fault (pending, fault-circuit-model).
+   * - R12
+     - A P and an N leg swapped in the interleave keep every connection and move no figure.
+     - low
+     - The layout fault is a connectivity slip instead: leg 5's dump-side nmos gate on b5.
+     - ``[[fault]]`` of ``signoff/mul_core.toml``, caught by LVS.
+   * - R13
+     - A wire-resistance row on absolute DNL fails at ss_hot with no wire at all, and
+       ``extracted`` cannot take ideal resistors.
+     - medium
+     - The wire is judged by its effect: the same sweep with and without the wires, the change
+       held to 0.1 % FS.
+     - ``wires`` bench, tt and ss_hot.
+   * - R14
+     - The code sweep fell back to a from-scratch operating point at nearly every driver flip at
+       ff_cold (21 minutes a sweep).
+     - medium
+     - A forced point ahead of each weight, with bench-side conductances on every driver node
+       that are exactly zero at the measured points. The post script never reads a forced point.
+     - The benches' single-core time that ``.ci/run`` prints, tests of the forced rows.
+   * - X1
+     - At slow MOS with low-R passives, 85 C and 2.97 V, the nominal 127/128 step is -0.797 LSB
+       (ss_hot: -0.507), because the series arms do not track the legs.
+     - medium
+     - None yet. A TG in each series arm changes the ladder's topology, which waits until the
+       whole specification stands. The dnl row is held at tt, where it is met, and the transfer
+       stays monotonic.
+     - Crossings run (``make crossings``), pending row msb-carry-dnl.
+   * - X2
+     - After ``en`` rises both outputs rise together to about 2.5 V for 80 ns before the CMFB
+       pulls them back (0.86 V of common-mode excursion at tt).
+     - medium
+     - The op-amp's tails are held at ``dump`` in sleep, and 21 kOhm of rppd slows the stage-2
+       source gates, which brings it to 0.56 V at tt and 0.64 V at ss_cold.
+     - ``wake`` prints the excursion; own row wake_cm_excursion, max 0.7 V.
+   * - X3
+     - The kit's DRC deck does not check the spacing between two wide lines (the wide-line rules
+       of Metal1 to TopMetal2), so a shielded bus pair can pass DRC too close.
+     - medium
+     - The project's own script measures the wide-line spacing and LU.b on the drawn core.
+     - ``make rules`` in CI, with cases of known answer in ``tests/cases/``.
+   * - X4
+     - The first drawn core passed DRC and LVS with tens of Ohm of wiring in the ladder.
+     - high
+     - The wiring was redrawn, and its resistance is computed and simulated (case 2).
+     - ``wires`` bench; the core's layout note.
 
-Answer: not built yet (the core has no layout). The rule stands in the pending row of the core's
-layout: the resistance of each leg's wiring and of the summing and dump buses is computed from the
-drawn layout, added as resistors to the extracted core in the ``codes`` bench, and the code error is
-held to 0.5% FS with them present.
+2. What was not run
+-------------------
 
-3. The serial loader's bit order and load timing were undefined
----------------------------------------------------------------
-
-Held for the plan: a user sending the magnitude's LSB first, or pulsing ``ld`` with the clock
-stopped, gets a wrong or no update, and a bench that shares the designer's reading cannot see it.
-
-Answer: not built yet. The rule stands in the pending row of the loader, and will be in its
-datasheet and bench: s first, then m7 down to m0, each sampled on a rising ``clk``; on a later rising
-``clk`` with ``ld`` high, the nine stored bits are copied to ``w`` without shifting.
+Mismatch is run only in ``codes`` (30 samples at tt, for dnl). THD, settling, wake and start-up
+are nominal runs at each corner. The op-amp's sigma(Vos) and input noise density come from its
+design decks, not from a product bench. The loader, the model, the datasheet and the circuit and
+logic faults are not built, and their rows are listed in ``signoff/pending``.

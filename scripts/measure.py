@@ -1,27 +1,8 @@
 #!/usr/bin/env python3
-"""Measurements of the weight multiplier's benches, from the tables that their decks write.
-
-Each bench's deck writes a table with ngspice's wrdata (one scale column, named columns); this
-script reads it from $SIGNOFF_DIR (or the folder given) and prints figures as "name = value".
-A missing, empty or garbled table, or a signal that never does what the figure needs, is an
-error: the script says so on stderr and exits with 1, and prints no figure it could not make.
-
-    python3 scripts/measure.py codes    [folder]
-    python3 scripts/measure.py thd      [folder]
-    python3 scripts/measure.py step     [folder]
-    python3 scripts/measure.py wake     [folder]
-    python3 scripts/measure.py startup  [folder]
-    python3 scripts/measure.py worst    codes_curve.csv     (the five worst points of a curve)
-
-Definitions (full scale FS = 1 V differential output, 1 LSB = FS/256):
-- code error: max over w and vin of |y(w, vin) - (w/256) vin|, in % FS.
-- DNL of a transfer y(w), w = -255..255: each step y(w+1) - y(w) in units of the end-point slope
-  (y(255) - y(-255))/510, less 1; the figure is the smallest. A falling transfer (vin = -1 V) has
-  negative steps and a negative slope, so its ratios are positive too.
-- settling: the time after an edge at which the signal last leaves its tolerance band.
-- common-mode excursion at wake: the largest |(outp + outn)/2 - vcm| after the enable edge.
-- THD: harmonics 2..5 against the fundamental, from the DFT of a whole number of periods.
-"""
+# ==================================================================================================
+# measure.py  Figures of the multiplier benches from their tables
+# ==================================================================================================
+import argparse
 import os
 import sys
 
@@ -83,6 +64,8 @@ def dnl(y):
     slope = (y[-1] - y[0]) / 510
     if slope == 0:
         raise MeasureError("the transfer has no end-point slope")
+    # A falling transfer (vin = -1 V) has negative steps and a negative slope, so its ratios are
+    # positive too.
     steps = np.diff(y) / slope - 1
     k = int(np.argmin(steps))
     return float(steps[k]), k - 255
@@ -345,24 +328,34 @@ BENCHES = {"codes": run_codes, "thd": run_thd, "step": run_step, "wake": run_wak
 
 
 def main(argv):
-    if len(argv) == 3 and argv[1] == "worst":
+    parser = argparse.ArgumentParser(
+        prog="measure.py",
+        description="Figures of a bench from the table that its deck writes, printed as "
+                    "'name = value'. A table that can't give a figure is an error (exit 1).")
+    parser.add_argument("bench", choices=[*BENCHES, "worst"],
+                        help="the bench, or worst for the five worst points of a code-error curve")
+    parser.add_argument("path", nargs="?",
+                        help="the bench's run folder (default $SIGNOFF_DIR), or the curve for worst")
+    args = parser.parse_args(argv[1:])
+
+    if args.bench == "worst":
+        if args.path is None:
+            parser.error("worst needs a code-error curve")
         try:
-            for w, vin, err in worst_points(argv[2]):
+            for w, vin, err in worst_points(args.path):
                 print(f"w = {w:+4d}, vin = {vin:+.0f} V: error {err:+.4f} % FS")
         except MeasureError as error:
             print(f"measure worst: {error}", file=sys.stderr)
             return 1
         return 0
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print(__doc__, file=sys.stderr)
-        return 2
-    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+
+    folder = args.path if args.path is not None else os.environ.get("SIGNOFF_DIR")
     try:
         if not folder:
             raise MeasureError("no folder given and $SIGNOFF_DIR is not set")
-        emit(BENCHES[argv[1]](folder))
+        emit(BENCHES[args.bench](folder))
     except MeasureError as error:
-        print(f"measure {argv[1]}: {error}", file=sys.stderr)
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1
     return 0
 

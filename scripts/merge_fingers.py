@@ -2,14 +2,7 @@
 # ==================================================================================================
 # merge_fingers.py  parallel MOS fingers of an extracted netlist as one device
 # ==================================================================================================
-"""Magic extracts every gate finger of a MOS as a device of its own, so the drawn core simulates
-with some 2,000 transistors where the schematic has 138, and a code sweep takes ten times as long.
-Fingers that share gate, bulk, model and length and join the same two nets are written back as one
-device: widths, finger counts and junction areas and perimeters add up, each finger turned so that
-its drain lies on the group's drain net. Every other line (resistors, capacitors) is kept as it is.
-
-    python3 scripts/merge_fingers.py EXTRACTED.spice MERGED.spice
-"""
+import argparse
 import re
 import sys
 from collections import OrderedDict
@@ -97,22 +90,28 @@ def merge(text):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print(__doc__, file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(
+        prog="merge_fingers.py",
+        description="Write an extracted netlist with its parallel MOS fingers merged. Fingers that "
+                    "share gate, bulk, model and length and join the same two nets become one "
+                    "device, each turned so that its drain lies on the group's drain net.")
+    parser.add_argument("extracted", help="Magic's netlist of the core")
+    parser.add_argument("merged", help="the netlist to write")
+    args = parser.parse_args(argv[1:])
+
     try:
-        with open(argv[1]) as handle:
+        with open(args.extracted) as handle:
             text = handle.read()
         if not re.search(r"^\.subckt\s", text, re.M | re.I):
-            raise NetlistError(f"{argv[1]}: no subcircuit")
+            raise NetlistError(f"{args.extracted}: no subcircuit")
         merged, before, after = merge(text)
         if before == 0:
-            raise NetlistError(f"{argv[1]}: no MOS device")
+            raise NetlistError(f"{args.extracted}: no MOS device")
     except (OSError, NetlistError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
-    with open(argv[2], "w") as handle:
-        handle.write(f"* {argv[1]} with parallel MOS fingers merged by scripts/merge_fingers.py\n")
+    with open(args.merged, "w") as handle:
+        handle.write(f"* {args.extracted} with parallel MOS fingers merged by scripts/merge_fingers.py\n")
         handle.write(merged)
     print(f"merge_fingers: {before} MOS fingers into {after} devices")
     return 0

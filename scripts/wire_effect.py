@@ -2,15 +2,7 @@
 # ==================================================================================================
 # wire_effect.py  code-error change from the core's wire resistance
 # ==================================================================================================
-"""Command bench: the 511-weight code sweep of the whole multiplier, once on the core's netlist as
-signoff gives it and once with the wires of a wire file inserted, and the change of the code error
-and of the 127/128 step between the two.
-
-    python3 scripts/wire_effect.py layout/mul_core_wires.txt
-
-It reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_VDD, and exits with 1 when a
-wire matches no device, a simulation fails or a sweep can't be measured.
-"""
+import argparse
 import os
 import re
 import subprocess
@@ -188,14 +180,20 @@ def effect(bare, wired):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print(__doc__, file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(
+        prog="wire_effect.py",
+        description="The 511-weight code sweep on the core's netlist as signoff gives it and with "
+                    "the wires of a wire file inserted, and the change of the code error and of "
+                    "the 127/128 step between the two.",
+        epilog="Reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD and $PDK_ROOT.")
+    parser.add_argument("wires", help="wire file (layout/mul_core_wires.txt)")
+    args = parser.parse_args(argv[1:])
+
     try:
         for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "PDK_ROOT"):
             if not os.environ.get(name):
                 raise MeasureError(f"${name} is not set")
-        wires = read_wires(argv[1])
+        wires = read_wires(args.wires)
         folder = os.environ["SIGNOFF_DIR"]
         with open(os.environ["SIGNOFF_NETLIST"]) as handle:
             netlist = handle.read()

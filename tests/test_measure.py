@@ -1,5 +1,6 @@
-"""Tests of scripts/measure.py: signals with known answers, both orders where a worst is picked,
-and missing or garbled inputs, which must fail."""
+# ==================================================================================================
+# test_measure.py  Known answers and bad inputs for scripts/measure.py
+# ==================================================================================================
 import math
 import os
 import subprocess

@@ -55,7 +55,7 @@ worst of the corners that were run. Every figure comes from the **schematic**: a
 transistors, with estimated wire loads. The runs that made them are listed under the table.
 Nothing here is from an extracted layout yet. The rows marked "extracted core" pass on the
 schematic only, and stay open under `mul_core-layout`. The review table
-([doc/review.md](doc/review.md)) gives more figures; `signoff/pending` gives what is open.
+([doc/design_review.rst](doc/design_review.rst)) lists the findings; `signoff/pending` gives what is open.
 
 | row | limit | tt figure | worst over the corners | met |
 |---|---|---|---|---|
@@ -116,8 +116,7 @@ uses and stops with a message when a tool that no registry gives is missing.
 | benches/ | plain ngspice decks: func, codes, ac, thd, step, wake, stab, startup, noise, ron; benches/inc holds the shared bench conditions, the weight lines and the operating-point guesses |
 | scripts/measure.py | the measurements that need a script (DNL and code error, THD, settling, wake and start-up), with tests in tests/ |
 | signoff/ | multiplier.toml (the configuration), multiplier.limits.toml (a copy of the locked limits), pending (what is open) |
-| doc/review.md | the design-review findings R1..R9 and the run that answers each |
-| doc/design_review.rst | the cases of the second review and what became of them |
+| doc/design_review.rst | the design-review findings, each with its fix and the run that covers it |
 | doc/notes/ | one note for each design failure met, with cause and fix |
 
 The bench conditions are the same for every deck (`benches/inc/bench_io.inc`):

@@ -35,3 +35,27 @@ the current so that the CM pole holds; bleeds 12u/2u instead of 2u/0.5u; the inp
 four 72u x 1u units a side, each its own instance, as the common-centroid array is drawn: their L
 draws average. sigma(Vos) over seeds 1..40 (tt, mos_tt_mismatch + res_typ_mismatch, the block's
 scratch offset deck): 0.57 mV, mean -0.02 mV, worst 1.61 mV.
+
+**Share of each group.** With the pair still one 288u device a side, the degenerated cell gave
+0.83 mV over seeds 1..40. The groups' shares are listed below.
+
+| group | sigma(Vos) |
+|---|---|
+| input pair | 0.70 mV |
+| loads | 0.29 mV |
+| load degeneration (rppd) | 0.12 mV |
+| bleeds | 0.04 mV |
+| stage 2 | 0.02 mV |
+
+At L = 0.5u the pair's L draw alone gave 1.5 mV. A longer L within +0.15 pF at the summing node
+gains little (1.25u x 240u costs 16 % of gm1). Undegenerated, the loads gave 0.65 mV, their
+delta-Vt times gm3/gm1 = 0.56 plus their L draw. With 1.14 kOhm of rppd (gm3*R about 0.95) their
+share fell to about 0.29 mV, and the resistors add about 0.12 mV (6u x 26u = 156 um2, 0.12 % each).
+The degeneration also lowers the load noise and raises the loaded gain by 1.4 dB at ss_hot. The
+2u/0.5u bleeds had a Vt sigma of 4.5 mV and gave 0.20 mV, the 12u/2u ones 0.9 mV and 0.04 mV.
+
+**CMFB after the degeneration.** The CMFB first ran at 78 uA with a mirror ratio of 4. A
+degenerated diode has (1 + gm*R) times the impedance, which moved the pole at ncm down and cut the
+CM phase margin to 47 deg (tt). Twice the diode at twice the current (ratio 2, 156 uA) put it back.
+At that current the CMFB pair at 32u had a larger Vsg, ctail rose with it, and the output CM error
+at ss_hot grew to -18 mV. At 64u it is -5.7 mV.

@@ -19,3 +19,7 @@ and the sleep current stays in the nA range (row sleep_current). Two 1u/0.45u nm
 ctail to vss in sleep, so every node of the cell has a driven level asleep. The enable line en3b
 lost about 0.7 pF of switch gates. Result: `signoff sim signoff/multiplier.toml wake --corner
 ss_cold` converges and gives wake 131 ns at w = 0, sleep current 3.4 nA (85 C).
+
+**Later.** The tails are now held at dump, not vss, by 2u switches (see "mul_ota: both outputs rose
+by 0.9 V at wake"). The enable lines carry about 25 fF on en3b (clamps and pull-downs) and about
+5 fF on en3.

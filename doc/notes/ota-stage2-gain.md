@@ -12,3 +12,7 @@ current; ready at wake with no bias to charge). Their sources sit at VCM - Vgs, 
 drivers >= 0.5 V and the cascodes Vgs - 0.5 V at the lowest output. Loaded gain at w = 255 is now
 77.8 dB tt, 76.8 dB ss_hot; at w = 0, 91 dB. Stage-2 current went down from 800 to 750 uA a side
 at the same time, for the 2.2 mA budget.
+
+**Supply current.** From ibn = 50 uA the cell draws, at tt, 50 uA in the reference, 300 uA in the
+tail, 2 x 6.25 uA in the bleeds, 156 uA in the CMFB and 2 x 750 uA in stage 2. That is about
+2.03 mA from vdd in all (2.26 mA in the scratch benches, whose bias stand-in gives more).

@@ -13,4 +13,5 @@ Cost: about 0.7 pF of gate on `en3b` (stated in the cell header for the enable d
 
 **Later.** The switches were removed altogether (note ota-sleep-floating-nodes.md): with ibn pulled
 to vdd the mirrors are off anyway, and the nodes between a switch and its mirror had no defined
-level in sleep.
+level in sleep. The enable driver mul_drv_en is still sized for 0.5 pF, and en3 and en3b now
+carry well under 0.1 pF each.
