@@ -63,11 +63,21 @@ TG_PITCH = 6 * R_PITCH             # a leg switch column sits over its P and N s
 TF_PITCH = 8 * R_PITCH             # termination and feedback column over their four legs
 SIGN_PITCH = 84.0
 GAP = 4.6                          # nmos to pmos: gate contacts and the two gate lines
-BUS = 1.0                          # source and drain buses of a gate
-RISE, LAND = 2.0, 3.0              # Metal3 rises to the switches and their landing contacts
-# Channel tracks are widest where the series element they feed carries the most weight. The
-# ladder inputs carry the whole input current.
-TRACK = {'xp': 10.0, 'xn': 10.0, 'np7': 6.0, 'nn7': 6.0, 'np6': 4.0, 'nn6': 4.0}
+BUS = 2.0                          # source and drain buses of a gate
+RISE, LAND = 2.0, 2.8              # rises to the switches and their landing contacts
+# Channel tracks on TopMetal1, widest where the series element they feed carries the most
+# weight; the ladder inputs carry the whole input current. Rows are filled in this order, the
+# heaviest nets nearest the array, and a feedback or termination rise starts above any strap
+# that it crosses.
+TRACK = {'xp': 6.0, 'xn': 6.0, 'np7': 3.0, 'nn7': 3.0, 'np6': 3.0, 'nn6': 3.0, 'np5': 3.0,
+         'nn5': 3.0, 'np4': 3.0, 'nn4': 3.0, 'fbp': 3.0, 'fbn': 3.0, 'lpt': 3.0, 'lnt': 3.0}
+ORDER = ['xp', 'xn', 'np7', 'nn7', 'np6', 'nn6', 'np5', 'nn5', 'np4', 'nn4', 'np3', 'nn3', 'np2',
+         'nn2', 'np1', 'nn1', 'np0', 'nn0', 'outp', 'outn', 'fbp', 'fbn', 'lpt', 'lnt']
+ABOVE = {'lpt': 'fbp', 'fbn': 'np0', 'lnt': 'lpt'}
+TM1_SPACE = 1.8
+FOOT = (33.4, 36.4)                # Metal1 to Metal5 above the heads, clear of the series bridges
+STRAP = 3.5                        # Metal2 to Metal5 from a foot up to its track
+RISE_LEG, RISE_SIGN = 2.8, 6.0
 
 # Resistor array: P and N legs interleave bit by bit (ABBA), MSB at the centre. Each pair of
 # slices sits under the switch column of its bit, the first slice drawn S A B, the second B A S.
@@ -79,8 +89,10 @@ TF_CELLS = [('Fp', 'A'), ('Fp', 'B'), ('Tp', 'A'), ('Tp', 'B'),
 # Offsets inside a switch column, from its nmos' left edge
 X_LEG_RISE = [2 * R_PITCH, 3 * R_PITCH]          # over the B segments of its two slices
 X_TF_RISE = {'fbp': 3.0, 'lpt': 5.9, 'fbn': 2 * R_PITCH, 'lnt': 3 * R_PITCH}
-X_SIGN = {'inp': 3.0, 'inn': 6.0, 'xp': 9.0, 'xn': 12.0}
-RAIL_CUTS = [(0.3, 1.7), (7.3, 8.6), (11.9, 13.9), (21.8, 24.8)]
+TF_RISE = {'fbn': 4.0}
+X_SIGN = {'inp': 3.0, 'inn': 6.0, 'xp': 30.0, 'xn': 38.0}
+RAIL_CUTS = {'leg': [(0.1, 8.7), (12.0, 13.85), (20.3, 25.0)],    # clear of the rises
+             'tf': [(0.1, 1.76), (7.2, 8.1), (12.6, 14.25), (20.3, 25.0)]}
 
 ly = db.Layout()
 ly.dbu = 0.001
@@ -127,14 +139,17 @@ def via(t, x, y, bottom, top_layer):
         box(t, layer, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
 
 
-def contact(b, bottom, top_layer):
-    """Full cut arrays between every pair of metals from bottom to top over the box b."""
+def contact(b, bottom, top_layer, tight=False):
+    """Full cut arrays between every pair of metals from bottom to top over the box b. A tight
+    contact keeps TopMetal1 within b, for a track of its own width."""
     levels = METALS[METALS.index(bottom):METALS.index(top_layer) + 1]
     for layer in levels:
-        grow = 0.42 if layer == 'TopMetal1' else 0.0
+        grow = 0.42 if layer == 'TopMetal1' and not tight else 0.0
         box(ONE, layer, b.left - grow, b.bottom - grow, b.right + grow, b.top + grow)
     for layer in levels[:-1]:
         cut, a, s, e = CUT[layer]
+        if layer == 'Metal5' and tight:
+            e = 0.42
         nx = int((b.width() - 2 * e + s) // (a + s))
         ny = int((b.height() - 2 * e + s) // (a + s))
         sx = s
@@ -185,7 +200,7 @@ def tg(t, size, gate_n, gate_p, flip=False):
     Returns the tap and gate-via points in the top cell's frame."""
     n, p, sn, sp, y_top = tg_size(size)
     if flip:
-        t = t * db.DTrans(0, True, 0, y_top - 1.4)
+        t = t * db.DTrans(0, True, 0, y_top - BUS - 0.4)
     gn, gp = stripes(n, (5, 0)), stripes(p, (5, 0))
     xn_r = sn[-1].right + 0.07
     xp0 = xn_r + GAP
@@ -200,11 +215,15 @@ def tg(t, size, gate_n, gate_p, flip=False):
     for dx, device in ((0.0, sn), (xp0, sp)):
         for i, s in enumerate(device):
             if i % 2 == 0:
-                box(t, 'Metal1', dx + s.left, -1.4, dx + s.right, 0.1)
+                box(t, 'Metal1', dx + s.left, -0.4 - BUS, dx + s.right, 0.1)
             else:
                 box(t, 'Metal1', dx + s.left, s.top - 0.1, dx + s.right, y_top)
-    box(t, 'Metal1', sn[0].left, -1.4, xp0 + sp[-1].right, -0.4)
+    box(t, 'Metal1', sn[0].left, -0.4 - BUS, xp0 + sp[-1].right, -0.4)
     box(t, 'Metal1', sn[1].left, yb, xp0 + sp[-2].right, y_top)
+
+    # Metal2 over both buses, clear of the pmos gate strap below bus B
+    contact(gbox(t, sn[0].left, -0.4 - BUS, xp0 + sp[-1].right, -0.4), 'Metal1', 'Metal2')
+    contact(gbox(t, sn[1].left, yb + 0.1, xp0 + sp[-2].right, y_top), 'Metal1', 'Metal2')
 
     # gate straps, each to its line (the nmos by a dogleg below the pmos strap)
     box(t, 'GatPoly', gn[0].left, fn + 0.13, xn_r + 0.65, fn + 0.48)
@@ -226,10 +245,10 @@ def tg(t, size, gate_n, gate_p, flip=False):
     y_well = -0.62
     if xp_r - xp0 > 20.0:
         # a wide pmos also gets a well tie along its source bus (LU.a, 20 um)
-        place(t, pcell('ntap1', w='%.2fu' % (xp_r - xp0), l='1u'), xp0, -2.7)
-        box(t, 'Metal1', xp_r - 0.5, -2.62, xp_r + 1.65, -1.78)
-        box(t, 'Metal1', xp_r + 1.35, -2.62, xp_r + 1.65, fp / 2)
-        y_well = -3.32
+        place(t, pcell('ntap1', w='%.2fu' % (xp_r - xp0), l='1u'), xp0, -1.7 - BUS)
+        box(t, 'Metal1', xp_r - 0.5, -1.62 - BUS, xp_r + 1.65, -0.78 - BUS)
+        box(t, 'Metal1', xp_r + 1.35, -1.62 - BUS, xp_r + 1.65, fp / 2)
+        y_well = -2.32 - BUS
     box(t, 'NWell', xp0 - 0.62, y_well, xp_r + 2.62, fp + 0.62)
 
     vss_points.append(pt(t, -1.5, fn / 2))
@@ -243,13 +262,15 @@ def unit(t, size, lower, upper, join):
     """Two gates stacked, lower/upper = (line of the nmos gate, line of the pmos gate, flip).
     Bus spans are in the unit's own frame: bottom, the two middle ones, top."""
     n, p, sn, sp, y_top = tg_size(size)
-    stack = y_top + 2.0
+    stack = y_top + BUS + 1.0
     gates = [tg(t, size, *lower), tg(t * db.DTrans(0, stack), size, *upper)]
     if join:
         xp0 = sn[-1].right + 0.07 + GAP
         box(t, 'Metal1', sn[1].left, y_top - BUS, xp0 + sp[-2].right, stack - 0.4)
-    return {'gates': gates, 'bottom': (-1.4, -0.4), 'low': (y_top - BUS, y_top),
-            'up': (stack - 1.4, stack - 0.4), 'top': (stack + y_top - BUS, stack + y_top)}
+        box(t, 'Metal2', sn[1].left, y_top - 0.5, xp0 + sp[-2].right, stack - 0.4 - BUS + 0.5)
+    return {'gates': gates, 'bottom': (-0.4 - BUS, -0.4), 'low': (y_top - BUS, y_top),
+            'up': (stack - 0.4 - BUS, stack - 0.4), 'top': (stack + y_top - BUS, stack + y_top),
+            'middle': (y_top - BUS, stack - 0.4)}
 
 
 def gate_lines(columns, names):
@@ -260,11 +281,11 @@ def gate_lines(columns, names):
         lines.append((name, x, min(ys), max(ys)))
 
 
-def land(t, x, span, net):
-    """Rise of a net onto a bus of a unit: its landing contact and its upper end."""
-    b = gbox(t, x - LAND / 2, span[0], x + LAND / 2, span[1])
-    contact(b, 'Metal1', 'Metal3')
-    rises[net] = (b.center().x, b.center().y)
+def land(t, x, span, net, width=LAND):
+    """Rise of a net onto a bus of a unit: its landing contact, its upper end and its width."""
+    b = gbox(t, x - width / 2, span[0], x + width / 2, span[1])
+    contact(b, 'Metal2', 'Metal4')
+    rises[net] = (b.center().x, b.center().y, width)
 
 
 # -----------------------------------------------------------------------------
@@ -308,11 +329,12 @@ def bit_slice(x, cell, reverse):
     y_head = rppd(x_s, L_R_SEL if bit == 7 else L_R)
     stub(('x' + side) if bit == 7 else 'n%s%d' % (side, bit + 1), x_s + 2.0, y_head)
     x_strip = x_s + 2.0
-    box(ONE, 'Metal1', x_s + 0.3, -1.7, x_s + 3.7, -0.13)
-    contact(db.DBox(x_s + 0.5, -1.6, x_s + 3.5, -0.2), 'Metal1', 'Metal2')
-    box(ONE, 'Metal2', x_strip - 1.5, -1.6, x_strip + 1.5, 32.8)
-    box(ONE, 'Metal2', min(x_strip, x_a + 2.0) - 1.5, 31.4, max(x_strip, x_a + 2.0) + 1.0, 32.8)
-    contact(db.DBox(x_a + 1.0, 31.4, x_a + 3.0, 32.8), 'Metal1', 'Metal2')
+    box(ONE, 'Metal1', x_s + 0.3, -4.0, x_s + 3.7, -0.13)
+    contact(db.DBox(x_s + 0.3, -4.0, x_s + 3.7, -0.2), 'Metal1', 'Metal3')
+    for layer in ('Metal2', 'Metal3'):
+        box(ONE, layer, x_strip - 1.7, -4.0, x_strip + 1.7, 32.8)
+        box(ONE, layer, min(x_strip, x_a + 2.0) - 1.7, 31.2, max(x_strip, x_a + 2.0) + 1.75, 32.8)
+    contact(db.DBox(x_a + 0.25, 31.2, x_a + 3.75, 32.8), 'Metal1', 'Metal3')
 
     # leg: node at A's top, joint at the bottom, switch node at B's top
     stub(node, x_a + 2.0, rppd(x_a, L_R))
@@ -357,9 +379,10 @@ x_cf = {'n': 2.6, 'p': 33.6}
 for x in x_cf.values():
     place(ONE, cmim, x, 0.6)
 
-# channel: packed rows of Metal2 tracks; Metal1 stubs from the heads climb to them
+# channel: rows of TopMetal1 tracks; each head climbs on Metal1 to its foot, then on a strap
 rows = []                          # [height, [(net, x1, x2)]]
-for net in sorted(stubs, key=lambda n: min(x for x, _ in stubs[n])):
+row_of = {}
+for net in ORDER:
     xs = [x for x, _ in stubs[net]]
     if net in X_TF_RISE:
         xs.append(x_tf + X_TF_RISE[net])
@@ -367,30 +390,44 @@ for net in sorted(stubs, key=lambda n: min(x for x, _ in stubs[n])):
         xs.append(x_sign + X_SIGN[net])
     if net.startswith('out'):
         xs.append(x_cf[net[3]] + 20.5)
-    x1, x2 = min(xs) - 1.5, max(xs) + 1.5
-    height = TRACK.get(net, 2.0)
-    for row in rows:
-        if row[0] == height and all(x2 + 1.0 < a or x1 > b + 1.0 for _, a, b in row[1]):
+    x1, x2 = min(xs) - 1.75, max(xs) + 1.75
+    width = TRACK.get(net, 2.4)
+    floor = row_of[ABOVE[net]] + 1 if net in ABOVE else 0
+    for i, row in enumerate(rows):
+        if i >= floor and row[0] >= width and all(x2 + TM1_SPACE < a or x1 > b + TM1_SPACE
+                                                  for _, a, b in row[1]):
             row[1].append((net, x1, x2))
             break
     else:
-        rows.append([height, [(net, x1, x2)]])
+        rows.append([width, [(net, x1, x2)]])
+        i = len(rows) - 1
+    row_of[net] = i
 
 track_y = {}
-y = 33.4
+y = FOOT[0]
 for height, members in rows:
     for net, x1, x2 in members:
-        box(ONE, 'Metal2', x1, y, x2, y + height)
-        label('Metal2', x1 + 0.5, y + height / 2, net, 0)
-        track_y[net] = (y, y + height)
-    y += height + 0.8
+        width = TRACK.get(net, 2.4)
+        box(ONE, 'TopMetal1', x1, y, x2, y + width)
+        track_y[net] = (y, y + width)
+    y += height + TM1_SPACE
 y_channel = y
 
+pads = {}                          # net -> [[box on its track, lowest metal]]
 for net, points in stubs.items():
     y1, y2 = track_y[net]
     for x, y_head in points:
-        box(ONE, 'Metal1', x - 1.0, y_head, x + 1.0, y2)
-        contact(db.DBox(x - 1.0, y1, x + 1.0, y2), 'Metal1', 'Metal2')
+        box(ONE, 'Metal1', x - STRAP / 2, y_head, x + STRAP / 2, FOOT[1])
+        contact(db.DBox(x - STRAP / 2, FOOT[0], x + STRAP / 2, FOOT[1]), 'Metal1', 'Metal5')
+        for layer in METALS[1:5]:
+            box(ONE, layer, x - STRAP / 2, FOOT[0], x + STRAP / 2, y2)
+        # the whole strap joins its track, except over its own foot
+        if y2 - FOOT[1] > 1.5:
+            pads.setdefault(net, []).append([db.DBox(x - STRAP / 2, max(y1, FOOT[1] + 0.2), x + STRAP / 2, y2), 'Metal2'])
+        else:
+            pads.setdefault(net, []).append([db.DBox(x - STRAP / 2, y1, x + STRAP / 2, y2), 'Metal5'])
+    if not net.startswith('out'):
+        label('Metal2', points[0][0], (y1 + y2) / 2, net, 0)
 
 # switch rows
 Y_P = y_channel + 28.0             # P row: N row units mirrored, sump rail below, dump rail above
@@ -398,20 +435,20 @@ Y_N = Y_P + 6.0
 
 # sign selector: xp unit in the P band, xn unit in the N band; sgn on line 0 and sgnb on line 1
 y_top_sign = tg_size(SIGN_TG)[4]
-t_xp = db.DTrans(x_sign, Y_P - (2 * y_top_sign + 2.0))
-t_xn = db.DTrans(x_sign, Y_N + 1.4)
+t_xp = db.DTrans(x_sign, Y_P - (2 * y_top_sign + BUS + 1.0))
+t_xn = db.DTrans(x_sign, Y_N + 0.4 + BUS)
 u_xp = unit(t_xp, SIGN_TG, (0, 1, False), (1, 0, True), True)
 u_xn = unit(t_xn, SIGN_TG, (0, 1, False), (1, 0, True), True)
 gate_lines([u_xp, u_xn], ('sgn', 'sgnb'))
-land(t_xp, X_SIGN['xp'], u_xp['low'], 'xp')
-land(t_xn, X_SIGN['xn'], u_xn['low'], 'xn')
+land(t_xp, X_SIGN['xp'], u_xp['middle'], 'xp', RISE_SIGN)
+land(t_xn, X_SIGN['xn'], u_xn['middle'], 'xn', RISE_SIGN)
 for name, (t1, u1, s1), (t2, u2, s2) in (('inp', (t_xp, u_xp, 'bottom'), (t_xn, u_xn, 'top')),
                                           ('inn', (t_xp, u_xp, 'top'), (t_xn, u_xn, 'bottom'))):
     x = X_SIGN[name]
     a = gbox(t1, x - RISE / 2, u1[s1][0], x + RISE / 2, u1[s1][1])
     b = gbox(t2, x - RISE / 2, u2[s2][0], x + RISE / 2, u2[s2][1])
-    contact(a, 'Metal1', 'Metal3')
-    contact(b, 'Metal1', 'Metal3')
+    contact(a, 'Metal2', 'Metal3')
+    contact(b, 'Metal2', 'Metal3')
     line('Metal3', a.center().x, a.bottom, b.top, RISE)
     # the port sits halfway, so that both gates of the net see the same wire
     label('Metal3', a.center().x, (a.center().y + b.center().y) / 2, name)
@@ -427,33 +464,47 @@ for bit, x in columns:
     for side, t in (('p', db.DTrans(0, True, x, Y_P)), ('n', db.DTrans(x, Y_N))):
         u = unit(t, LEG_TG, lower, upper, join)
         units.append(u)
-        for x1, x2 in RAIL_CUTS:
+        for x1, x2 in RAIL_CUTS['tf' if bit == 'tf' else 'leg']:
             for rail, span in (('dump', u['bottom']), ('sum' + side, u['top'])):
                 rail_cuts[rail].append(gbox(t, x1, span[0], x2, span[1]))
         if bit == 'tf':
-            land(t, X_TF_RISE['fb' + side], u['up'], 'fb' + side)
-            land(t, X_TF_RISE['l%st' % side], u['low'], 'l%st' % side)
+            land(t, X_TF_RISE['fb' + side], u['up'], 'fb' + side, TF_RISE.get('fb' + side, RISE))
+            land(t, X_TF_RISE['l%st' % side], u['low'], 'l%st' % side, RISE)
         else:
             pair = PAIRS[[int(a[1]) for a, _ in PAIRS].index(bit)]
             k = [c[0].lower() for c in pair].index(side)
-            land(t, X_LEG_RISE[k], u['low'], 'l%s%d' % (side, bit))
+            land(t, X_LEG_RISE[k], u['middle'], 'l%s%d' % (side, bit), RISE_LEG)
     gate_lines(units, names)
 x_right = x_legs[-1] + units[0]['gates'][0]['right']
 
-# rises: channel tracks and B heads up to their landings
-for net, (x, y_land) in rises.items():
+# rises: channel tracks and B heads up to their landings; Metal2 stops below the rows, whose
+# buses it straps
+y_rows = Y_P - 23.0
+for net, (x, y_land, width) in rises.items():
     if net in heads:
         x_head, y_head = heads[net]
         assert abs(x_head - x) < 1e-6, (net, x_head, x)
-        box(ONE, 'Metal1', x - 1.98, y_head, x + 1.98, y_head + 1.7)
-        contact(db.DBox(x - 1.75, y_head + 0.3, x + 1.75, y_head + 1.7), 'Metal1', 'Metal3')
+        box(ONE, 'Metal1', x - width / 2, y_head, x + width / 2, FOOT[1])
+        contact(db.DBox(x - width / 2, y_head + 0.3, x + width / 2, FOOT[1]), 'Metal1', 'Metal4')
         y_from = y_head + 0.3
         label('Metal3', x, y_head + 5.0, net, 0)
     else:
+        # the pad on the track is wider than a feedback rise, for its TopVia1 cuts
         y1, y2 = track_y[net]
-        contact(db.DBox(x - RISE / 2, y1, x + RISE / 2, y2), 'Metal2', 'Metal3')
+        pad = db.DBox(x - max(width, 3.0) / 2, y1, x + max(width, 3.0) / 2, y2)
+        for other in pads[net]:
+            if other[0].overlaps(pad) or other[0].touches(pad):
+                other[:] = [other[0] + pad, 'Metal2']
+                break
+        else:
+            pads[net].append([pad, 'Metal2'])
         y_from = y1
-    line('Metal3', x, y_from, y_land, RISE)
+    line('Metal2', x, y_from, y_rows, width)
+    line('Metal3', x, y_from, y_land, width)
+    line('Metal4', x, y_from, y_land, width)
+for net in pads:
+    for b, bottom in pads[net]:
+        contact(b, bottom, 'TopMetal1', tight=True)
 
 # -----------------------------------------------------------------------------
 # Supplies, gate lines, rails and Cf plates
@@ -491,7 +542,7 @@ for name, (y1, y2) in rail_y.items():
     box(ONE, 'TopMetal1', x_tf - 2.0, y1, x_right, y2)
     label('TopMetal1', x_star, (y1 + y2) / 2, name)
     for b in rail_cuts[name]:
-        contact(b, 'Metal1', 'TopMetal1')
+        contact(b, 'Metal2', 'TopMetal1')
 
 # Cf top plates: up and over the sign selector on TopMetal2 to the ends of their rails
 for side, x in x_cf.items():
@@ -505,12 +556,12 @@ for side, x in x_cf.items():
 # Cf bottom plates: Metal5 up to the output tracks; the output ports sit at the feedback legs
 for side, x in x_cf.items():
     y1, y2 = track_y['out' + side]
-    box(ONE, 'Metal5', x + 19.5, 25.0, x + 21.5, y2)
-    contact(db.DBox(x + 19.5, y1, x + 21.5, y2), 'Metal2', 'Metal5')
+    box(ONE, 'Metal5', x + 19.0, 25.0, x + 22.0, y2)
+    contact(db.DBox(x + 19.0, y1, x + 22.0, y2), 'Metal5', 'TopMetal1', tight=True)
     label('Metal2', stubs['out' + side][0][0], (y1 + y2) / 2, 'out' + side)
 
 # thick gate oxide over both switch rows
-box(ONE, 'ThickGateOx', -0.5, Y_P - 20.0, x_right + 0.5, Y_N + 20.0)
+box(ONE, 'ThickGateOx', -0.5, Y_P - 23.0, x_right + 0.5, Y_N + 23.0)
 
 # -----------------------------------------------------------------------------
 # Write

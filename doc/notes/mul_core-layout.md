@@ -49,8 +49,45 @@ moves the bits under it by about a quarter of that error, so 12 Ohm (0.6 %) on t
 is about 0.003 LSB. The figures are estimates. The wide rails cost capacitance: the extraction
 gives 223 fF of wiring on sump and 211 fF on sumn (101 fF of it to vss), against the 45 fF that
 the schematic estimated before the core was drawn, after the rails were kept off the channel and
-the sign selector and the Cf plates were reached on TopMetal2 instead (277 and 251 fF before). The wire resistance computed from the drawn layout
-and added to the extracted core is still owed (the `mul_core-layout` row of `signoff/pending`).
+the sign selector and the Cf plates were reached on TopMetal2 instead (277 and 251 fF before).
+
+**Seen: the wire bench read 0.204 % FS at tt and 0.184 % FS at ss_hot, against 0.1 % FS.** The
+wires computed from the GDS (`make wires`) were 8.3 to 9.6 Ohm on xp and xn, 6.4 to 7.7 Ohm on
+every switch node, up to 12.2 Ohm on the ladder links and 6.6 to 8.5 Ohm on fbp and fbn. Run with
+one group of wires at a time, the input wires moved the code error by 0.28 % FS, the feedback
+wires by 0.23 % FS the other way, the links by 0.12 % FS and the legs by 0.08 % FS. **Cause.**
+Every head reached its Metal2 track on a 2 um Metal1 stub up to 50 um long, the 10 um xp and xn
+tracks sat at the top of the channel, the 1 um Metal1 buses of the gates carried current along
+their whole length (78 um in the sign selector, landed at one end), and each landing or rail
+contact was a cut array two cuts high. **Fix.** The channel tracks are TopMetal1 (6 um for xp and
+xn, 3 um down to bit 4, 2.4 um below), filled with the heaviest nets nearest the array. Each head
+climbs on 3.5 um Metal1 to a Metal1 to Metal5 foot, and from there on a strap of Metal2 to Metal5
+that joins its track over its whole overlap. Every gate bus is 2 um high with Metal2 along its
+length, the switch nodes rise on 2.8 um of Metal2 to Metal4 onto the joined middle bus, the sign
+selector is landed at the middle of its buses on 6 um rises, and the series strips are Metal2 and
+Metal3 over the body. The figures below were made by `make wires`, by `signoff sim
+signoff/multiplier.toml wires --corner tt` (and `ss_hot`), and by `make pex` for the capacitance.
+
+| figure | before | after |
+|---|---|---|
+| xp, xn from the sign selector | 8.3 to 9.6 Ohm | 2.5 to 2.6 Ohm |
+| inp, inn | 2.1 to 2.8 Ohm | 0.8 to 1.7 Ohm |
+| switch node, head to its gates | 6.4 to 7.3 Ohm | 2.1 to 2.5 Ohm |
+| lpt, lnt | 7.0 to 7.7 Ohm | 3.7 to 4.1 Ohm |
+| ladder link to the bit below | 4.6 to 12.2 Ohm | 1.9 to 4.6 Ohm |
+| fbp, fbn | 6.6, 8.5 Ohm | 2.9, 3.0 Ohm |
+| sum bus, each leg | 1.46 to 1.63 Ohm | 0.42 to 0.60 Ohm |
+| dump bus, each leg | 1.39 to 1.57 Ohm | 0.33 to 0.51 Ohm |
+| termination and feedback gates on their buses | 1.69 to 1.70 Ohm | 0.84 Ohm |
+| wire_code_error, tt and ss_hot | 0.204, 0.184 % FS | 0.049, 0.044 % FS |
+| wire_msb_step, tt and ss_hot | 0.052 % FS at tt | 0.025, 0.023 % FS |
+| wiring on sump and sumn | 223, 211 fF | 305, 246 fF |
+| area | 64579 um2 | 66999 um2 |
+
+The bus budget of 0.5 Ohm is still exceeded by up to 0.34 Ohm. About 0.26 Ohm of every bus wire
+is the TopMetal1 rail from the port at the MSB column, and the termination and feedback column has
+narrow rail contacts, because four rises pass between them. The sump wiring grew by 82 fF, mostly
+to the switch nodes whose rises now pass under the sump rail at 2.8 um width.
 
 **Seen: under a layout fault the extracted netlist named only the ports.** With LVS failing, the
 extraction cannot take the schematic's names, so `v(xdut.np7)` and the like were gone.
