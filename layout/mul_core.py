@@ -37,16 +37,18 @@ LAYER = {
     'Metal5':      (67, 0),
     'TopVia1':     (125, 0),
     'TopMetal1':   (126, 0),
+    'TopVia2':     (133, 0),
     'TopMetal2':   (134, 0),
 }
 PIN = 25                           # text purpose of a port
-METALS = ['Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1']
+METALS = ['Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1', 'TopMetal2']
 CUT = {                            # cut above each metal: name, size, space, enclosure
-    'Metal1': ('Via1',    0.19, 0.22, 0.06),
-    'Metal2': ('Via2',    0.19, 0.22, 0.06),
-    'Metal3': ('Via3',    0.19, 0.22, 0.06),
-    'Metal4': ('Via4',    0.19, 0.22, 0.06),
-    'Metal5': ('TopVia1', 0.42, 0.42, 0.10),
+    'Metal1':    ('Via1',    0.19, 0.22, 0.06),
+    'Metal2':    ('Via2',    0.19, 0.22, 0.06),
+    'Metal3':    ('Via3',    0.19, 0.22, 0.06),
+    'Metal4':    ('Via4',    0.19, 0.22, 0.06),
+    'Metal5':    ('TopVia1', 0.42, 0.42, 0.10),
+    'TopMetal1': ('TopVia2', 0.90, 1.06, 0.50),
 }
 
 L_MOS = '0.45u'
@@ -88,11 +90,19 @@ TF_CELLS = [('Fp', 'A'), ('Fp', 'B'), ('Tp', 'A'), ('Tp', 'B'),
 
 # Offsets inside a switch column, from its nmos' left edge
 X_LEG_RISE = [2 * R_PITCH, 3 * R_PITCH]          # over the B segments of its two slices
-X_TF_RISE = {'fbp': 3.0, 'lpt': 5.9, 'fbn': 2 * R_PITCH, 'lnt': 3 * R_PITCH}
+X_TF_RISE = {'fbp': 3.0, 'lpt': 5.9, 'fbn': 10.0, 'lnt': 14.0}
 TF_RISE = {'fbn': 4.0}
 X_SIGN = {'inp': 3.0, 'inn': 6.0, 'xp': 30.0, 'xn': 38.0}
-RAIL_CUTS = {'leg': [(0.1, 8.7), (12.0, 13.85), (20.3, 25.0)],    # clear of the rises
-             'tf': [(0.1, 1.76), (7.2, 8.1), (12.6, 14.25), (20.3, 25.0)]}
+# Rail contacts of each bus. Only the sump bus is crossed by rises, and its contacts keep 1 um
+# from them, because at 0.25 um their sides added 2 fF a column to the summing node. The four
+# rises of the termination and feedback column are packed to its left for a wide sump contact,
+# and its contacts keep clear of the vdd and vss gate lines.
+RAIL_CUTS = {'sump': [(0.1, 7.9), (20.3, 25.0)],
+             'sumn': [(0.1, 8.7), (12.0, 13.85), (20.3, 25.0)],
+             'dump': [(0.1, 8.7), (12.0, 13.85), (20.3, 25.0)]}
+TF_CUTS = {'sump': [(16.0, 19.3), (20.3, 25.0)],
+           'sumn': [(0.1, 8.7), (12.0, 13.85), (20.3, 25.0)],
+           'dump': [(0.1, 7.2), (15.3, 18.1), (20.3, 25.0)]}
 
 ly = db.Layout()
 ly.dbu = 0.001
@@ -153,7 +163,7 @@ def contact(b, bottom, top_layer, tight=False):
         nx = int((b.width() - 2 * e + s) // (a + s))
         ny = int((b.height() - 2 * e + s) // (a + s))
         sx = s
-        if nx > 3 and ny > 3 and layer != 'Metal5':
+        if nx > 3 and ny > 3 and layer.startswith('Metal') and layer != 'Metal5':
             sx = 0.29                              # V*.b1: wider in one direction past 3 x 3
             nx = int((b.width() - 2 * e + sx) // (a + sx))
         assert nx > 0 and ny > 0, (b, layer)
@@ -464,8 +474,8 @@ for bit, x in columns:
     for side, t in (('p', db.DTrans(0, True, x, Y_P)), ('n', db.DTrans(x, Y_N))):
         u = unit(t, LEG_TG, lower, upper, join)
         units.append(u)
-        for x1, x2 in RAIL_CUTS['tf' if bit == 'tf' else 'leg']:
-            for rail, span in (('dump', u['bottom']), ('sum' + side, u['top'])):
+        for rail, span in (('dump', u['bottom']), ('sum' + side, u['top'])):
+            for x1, x2 in (TF_CUTS if bit == 'tf' else RAIL_CUTS)[rail]:
                 rail_cuts[rail].append(gbox(t, x1, span[0], x2, span[1]))
         if bit == 'tf':
             land(t, X_TF_RISE['fb' + side], u['up'], 'fb' + side, TF_RISE.get('fb' + side, RISE))
@@ -534,24 +544,28 @@ for name, x, y1, y2 in lines:
     if name not in ('vdd', 'vss'):
         label('Metal4', x, (y1 + y2) / 2, name)
 
-# rails on TopMetal1, ports at the MSB column
-rail_y = {'sump': (Y_P - 24.0, Y_P - 12.0), 'dump': (Y_P - 3.0, Y_N + 3.0),
-          'sumn': (Y_N + 12.0, Y_N + 24.0)}
+# rails: TopMetal1 over the bus contacts, TopMetal2 over it for the run to the ports at the MSB
+# column. The summing rails are kept narrow, because their area is most of the summing-node
+# wiring; a TopMetal2 edge costs about as much as a TopMetal1 one in the extraction.
+rail_y = {'sump': (Y_P - 22.6, Y_P - 16.98), 'dump': (Y_P - 3.0, Y_N + 3.0),
+          'sumn': (Y_N + 16.98, Y_N + 22.6)}
+strap_y = {'sump': (Y_P - 22.6, Y_P - 14.6), 'dump': (Y_P - 3.0, Y_N + 3.0),
+           'sumn': (Y_N + 14.6, Y_N + 22.6)}
 x_star = x_legs[PAIRS.index(('P7', 'N7'))] + TG_PITCH / 2
 for name, (y1, y2) in rail_y.items():
-    box(ONE, 'TopMetal1', x_tf - 2.0, y1, x_right, y2)
+    contact(db.DBox(x_tf - 2.0, y1, x_right, y2), 'TopMetal1', 'TopMetal2', tight=True)
+    box(ONE, 'TopMetal2', x_tf - 2.0, strap_y[name][0], x_right, strap_y[name][1])
     label('TopMetal1', x_star, (y1 + y2) / 2, name)
     for b in rail_cuts[name]:
         contact(b, 'Metal2', 'TopMetal1')
 
-# Cf top plates: up and over the sign selector on TopMetal2 to the ends of their rails
+# Cf top plates: up and over the sign selector on TopMetal2 into the ends of their rails
 for side, x in x_cf.items():
     y_rail = sum(rail_y['sum' + side]) / 2
     box(ONE, 'TopMetal1', x + 3.0, 20.0, x + 13.0, 31.0)
     via(ONE, x + 8.0, 29.5, 'TopMetal1', 'TopMetal2')
     box(ONE, 'TopMetal2', x + 7.0, 28.5, x + 9.0, y_rail + 1.0)
     box(ONE, 'TopMetal2', x + 7.0, y_rail - 1.0, x_tf + 1.0, y_rail + 1.0)
-    via(ONE, x_tf, y_rail, 'TopMetal1', 'TopMetal2')
 
 # Cf bottom plates: Metal5 up to the output tracks; the output ports sit at the feedback legs
 for side, x in x_cf.items():

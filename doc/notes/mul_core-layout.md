@@ -95,3 +95,39 @@ extraction cannot take the schematic's names, so `v(xdut.np7)` and the like were
 (30/0). Magic names the net after it, and signoff takes only purpose 25 texts as ports, so the
 27 ports stay as they are; under the planted fault the netlist keeps np*, nn*, lp*, ln*, lpt, lnt,
 fbp, fbn, xp and xn.
+
+**Seen: the summing-node wiring was 305 fF on sump and 246 fF on sumn, and the buses were still
+over their 0.5 Ohm.** The figures are the sums of the wiring capacitors on each net in the extracted
+netlist, grouped by the other net (build/pex/mul_core.spice after `make pex`). Of sump, 115 fF
+was to vss and 86 fF to the lp nodes. **Cause.** Three things were found by removing one at a time
+and extracting again. The rail contacts of the sump bus stood 0.25 um from the leg rises, and their
+Metal3 and Metal4 sides added about 2 fF a column (18 fF on sump). The outer 4.6 um of each 12 um
+summing rail lay over rises, well lines and field and cost about 20 fF on sump and 11 fF on sumn.
+The Metal4 of the rises under the sump rail cost 9 fF more, but dropping it raised every switch
+node by 1.2 to 1.8 Ohm, so it stays. A TopMetal2 strap costs about 16 fF a rail in the extraction
+even when it is drawn inside the TopMetal1 edges, so it is only worth its width. **Fix.** The sump
+contacts keep 1 um from the rises, and the four rises of the termination and feedback column are
+packed to its left, which leaves room for a wide sump contact there. The summing rails are 5.6 um of
+TopMetal1 over the bus contacts with an 8 um TopMetal2 strap over them, tied by TopVia2 along the
+whole length. The dump rail keeps its 12 um and gets a TopMetal2 strap of the same width. The Cf top plates join the straps
+directly. Figures from `make wires`, `signoff sim signoff/multiplier.toml wires` at tt and ss_hot,
+`make pex`, and `signoff sim signoff/multiplier.toml stab ac --corner tt`:
+
+| figure | before | after |
+|---|---|---|
+| sump bus, each leg | 0.42 to 0.60 Ohm | 0.49 to 0.62 Ohm |
+| sumn bus, each leg | 0.42 to 0.60 Ohm | 0.43 to 0.56 Ohm |
+| dump bus, each leg | 0.33 to 0.51 Ohm | 0.33 to 0.40 Ohm |
+| feedback gates on sump, sumn | 0.84, 0.84 Ohm | 0.88, 0.60 Ohm |
+| termination gates on dump | 0.84 Ohm | 0.53 Ohm |
+| switch nodes, fbp, fbn, lpt, lnt | 2.1 to 4.1 Ohm | unchanged (within 0.01 Ohm) |
+| wire_code_error, tt and ss_hot | 0.049, 0.044 % FS | 0.052, 0.047 % FS |
+| wiring on sump and sumn | 305, 246 fF | 268, 239 fF |
+| bandwidth, PM (dm, cm) at tt | 32.17 MHz, 60.1, 69.4 deg | 32.19 MHz, 60.3, 69.4 deg |
+| area | 66999 um2 | 66999 um2 |
+
+Both figures stay open. The 223 and 211 fF of the first cut are not reached, and most of what is
+left is the rails' own area and the contact stacks on the buses (about 0.23 fF for each um of
+contact). The bus figures are now set near the gates themselves: at the port column the sump bus
+reads 0.49 Ohm with almost no rail run, so a lower figure needs the bus and its
+finger straps inside each gate rather than more rail.
