@@ -92,7 +92,7 @@ clean:
 # corner crossings, once outside CI (doc/crossings.md)
 CROSSINGS := crossings/crossings.toml
 .PHONY: crossings
-crossings: venv
+crossings: venv pex
 	signoff sim $(CROSSINGS) step func startup codes --corner ss_cold_hv --out build/cross/ss_cold_hv -j 2
 	signoff sim $(CROSSINGS) stab ac wake func codes --corner ff_hot_lv --out build/cross/ff_hot_lv -j 2
 	signoff sim $(CROSSINGS) codes ac stab --corner ss_bcs_hot,ff_wcs_cold --out build/cross/passives -j 2

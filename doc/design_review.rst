@@ -43,8 +43,9 @@ The table holds every finding, in the order in which it was raised.
      - The summing-node capacitance was budgeted at weight 0. At weight 255 every leg TG loads
        the node, and the phase margin and bandwidth fall.
      - high
-     - C_sum budgeted at both ends, nmos-heavy leg TGs, Cf 1 pF MIM. The node carries about
-       4.2 pF at weight 255 against 4.0 pF, which is listed as open (csum-budget).
+     - C_sum budgeted at both ends, nmos-heavy leg TGs, Cf 1 pF MIM. With the core extracted the
+       node carries about 4.8 pF at weight 255 against 4.0 pF, which is listed as open
+       (csum-budget). Bandwidth and phase margin still hold.
      - ``stab`` and ``ac`` at weights 0 and 255 at every corner, C_sum from the ``ron`` bench.
    * - R4
      - The polarity from the sign selector through the ladders to the op-amp was unstated, and one
@@ -152,7 +153,7 @@ The table holds every finding, in the order in which it was raised.
        pulls them back (0.86 V of common-mode excursion at tt).
      - medium
      - The op-amp's tails are held at ``dump`` in sleep, and 21 kOhm of rppd slows the stage-2
-       source gates, which brings it to 0.56 V at tt and 0.64 V at ss_cold.
+       source gates, which brings it to 0.53 V at tt and 0.61 V at ss_cold.
      - ``wake`` prints the excursion; own row wake_cm_excursion, max 0.7 V.
    * - X3
      - The kit's DRC deck does not check the spacing between two wide lines (the wide-line rules
@@ -163,7 +164,9 @@ The table holds every finding, in the order in which it was raised.
    * - X4
      - The first drawn core passed DRC and LVS with tens of Ohm of wiring in the ladder.
      - high
-     - The wiring was redrawn, and its resistance is computed and simulated (case 2).
+     - The wiring was redrawn twice, on TopMetal1 tracks and stacked straps, and its resistance is
+       computed and simulated (case 2). The buses are still up to 0.88 Ohm against the plan's
+       0.5 Ohm (pending, bus-budget).
      - ``wires`` bench; the core's layout note.
 
 2. What was not run

@@ -9,13 +9,13 @@ to 85 C. The circuit is an inverting summer with two R-2R ladders in its input. 
 its termination and the feedback resistor carries one identical transmission gate, and that
 gate's on-resistance is subtracted from the leg's rppd, so the legs track over corners. The sign
 selector's on-resistance comes out of the first series resistor in the same way. Between bursts
-the multiplier sleeps, drawing nanoamps, and it wakes in 96 ns at typical and 149 ns at worst
-(schematic).
+the multiplier sleeps, drawing nanoamps, and it wakes in 75 ns at typical and 88 ns at worst.
 
-The status is a first cut, whole on transistors (schematic). Every block is hand-written SPICE,
-and every locked row that has its part built is met at every corner and in the 30 mismatch samples
-(SIGNOFF OPEN: what fails is on the pending list). The layout of the core, the serial loader, the
-model and the datasheet are still open; `signoff/pending` lists each one.
+The whole multiplier is on transistors, and its core (both ladders, their switches, the sign
+selector, the termination and feedback legs and Cf) is drawn, DRC and LVS clean, and simulated
+extracted in every bench. Every locked row that has its part built is met at every corner and in
+the 30 mismatch samples (SIGNOFF OPEN: what fails is on the pending list). The serial loader, the
+model and the datasheet are still open, and `signoff/pending` lists each one.
 
 ## Block diagram
 
@@ -51,57 +51,90 @@ positive.
 ## Results
 
 The locked rows of the specification, at the typical corner (tt: 3.3 V, 1.2 V, 27 C) and at the
-worst of the corners that were run. Every figure comes from the **schematic**: all blocks are
-transistors, with estimated wire loads. The runs that made them are listed under the table.
-Nothing here is from an extracted layout yet. The rows marked "extracted core" pass on the
-schematic only, and stay open under `mul_core-layout`. The review table
-([doc/design_review.rst](doc/design_review.rst)) lists the findings; `signoff/pending` gives what is open.
+worst of the four corners (ss_hot, ss_cold, ff_cold). Every figure comes from one whole run,
+`signoff run signoff/multiplier.toml` on this version, with the core **extracted** from its layout
+(capacitance only, parallel fingers merged) and the other blocks as their SPICE netlists. The
+report is build/signoff/multiplier/spec/table.md and values.csv. The review table
+([doc/design_review.rst](doc/design_review.rst)) lists the findings, and `signoff/pending` gives
+what is open.
 
 | row | limit | tt figure | worst over the corners | met |
 |---|---|---|---|---|
 | function_tt: product error, weights of both signs, +-1 V | <= 1 % FS at tt | 0.156 % FS | (tt only) | yes |
 | function: the same at every corner | <= 1 % FS | 0.156 % FS | 0.203 % FS (ff_cold) | yes |
-| code_error: all 511 weights, +-1 V DC, extracted core | <= 0.5 % FS | 0.160 % FS | 0.203 % FS (ff_cold) | yes; schematic only (core not drawn) |
-| dnl: every mismatch sample, tt | >= -0.5 LSB | -0.021 LSB (nominal) | -0.300 LSB (sample 27 at -128/-127; sample 13, -0.300 at 127/128) | yes, all 30 samples |
-| bandwidth: -3 dB at w = 255, 2 pF, extracted core | >= 20 MHz | 32.7 MHz | 25.9 MHz (ss_hot) | yes; schematic only (core not drawn) |
-| thd: 5 MHz, 2 Vpp, w = 255 | <= -46 dBc | -71.1 dBc | -63.3 dBc (ss_hot) | yes |
-| settling: 0 -> +128 to 0.5 % FS | <= 100 ns | 25.4 ns | 28.1 ns (ss_hot) | yes |
-| wake: enable to 1 % FS, w = 255 and 0 | <= 300 ns | 96 ns | 149 ns (ss_cold, w = 0) | yes |
+| code_error: all 511 weights, +-1 V DC, extracted core | <= 0.5 % FS | 0.160 % FS | 0.203 % FS (ff_cold) | yes |
+| dnl: every mismatch sample, tt | >= -0.5 LSB | -0.021 LSB (nominal) | -0.311 LSB (sample 6) | yes, all 30 samples |
+| bandwidth: -3 dB at w = 255, 2 pF, extracted core | >= 20 MHz | 32.2 MHz | 25.7 MHz (ss_hot) | yes |
+| thd: 5 MHz, 2 Vpp, w = 255 | <= -46 dBc | -70.8 dBc | -63.1 dBc (ss_hot) | yes |
+| settling: 0 -> +128 to 0.5 % FS | <= 100 ns | 26.9 ns | 32.5 ns (ss_hot) | yes |
+| wake: enable to 1 % FS, w = 255 and 0 | <= 300 ns | 74.7 ns | 88.2 ns (ss_hot) | yes |
 | power: awake, both supplies, tt | <= 11 mW | 7.00 mW | (tt only) | yes |
-| stability_dm: phase margin, w = 0 and 255 | >= 45 deg | 61.5 deg | 58.9 deg (ff_cold) | yes |
-| stability_cm: phase margin of the CMFB loop | >= 45 deg | 67.6 deg | 64.6 deg (ff_cold) | yes |
-| startup: supplies in either order, w = 0 and 255 | <= 2 us | 1.50 us | 1.50 us (every corner; the second supply is up at 1.5 us) | yes |
+| stability_dm: phase margin, w = 0 and 255 | >= 45 deg | 60.3 deg | 57.8 deg (ff_cold) | yes |
+| stability_cm: phase margin of the CMFB loop | >= 45 deg | 69.4 deg | 67.0 deg (ff_cold) | yes |
+| startup: supplies in either order, w = 0 and 255 | <= 2 us | 1.50 us | 1.50 us (the second supply is up at 1.5 us) | yes |
 | model_agreement | <= 0.2 % FS | not built | | no (pending) |
-| noise (stretch): 20 MHz, w = 255 | <= 120 uVrms | 111.6 uVrms | 128.3 uVrms (ss_hot) | at tt, ss_cold and ff_cold (stretch, gates nothing) |
-| sleep_current (stretch): ff, 85 C | <= 2 uA | 0.023 uA (85 C) | 0.143 uA (ff_cold at 85 C) | yes |
+| noise (stretch): 20 MHz, w = 255 | <= 120 uVrms | 115.5 uVrms | 133.4 uVrms (ss_hot) | at tt, ss_cold and ff_cold (stretch, gates nothing) |
+| sleep_current (stretch): ff, 85 C | <= 2 uA | | 0.140 uA (ff_cold at 85 C) | yes |
 | loader_bench, loader_reset, loader_setup_slack, loader_hold_slack, loader_route | 0 failures, 0 unknowns, >= 0 ns, 0 violations | not built | | no (pending) |
 
-Runs: every figure of the table comes from one whole run, `signoff run signoff/multiplier.toml`
-on this version (34 minutes on 8 cores; report in build/signoff/multiplier/report.json,
-spec/table.md and spec/values.csv), except the sleep current at tt, 85 C, which comes from
-`signoff sim signoff/multiplier.toml wake --corner tt`. Every figure is from the schematic; no
-layout exists yet. The op-amp's offset and noise density come from its design decks (see
-`cells/mul_ota.spice`).
+The extracted core is compared below with its hand-written schematic at each corner. The
+schematic figures come from `signoff sim signoff/multiplier.toml codes --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0 --schematic`, the same for `ac stab`, and `codes --corner
+tt --schematic` for the samples. Extraction adds capacitance only, so the DC figures are the same,
+and the samples differ because the two netlists name their devices differently.
 
-The project also adds rows of its own (`signoff/multiplier.toml`):
+| corner | code error, extracted / schematic (% FS) | bandwidth (MHz) | DM phase margin (deg) | CM phase margin (deg) |
+|---|---|---|---|---|
+| tt | 0.160 / 0.160 | 32.2 / 32.7 | 60.3 / 61.9 | 69.4 / 69.5 |
+| ss_hot | 0.110 / 0.110 | 25.7 / 25.9 | 62.4 / 64.0 | 71.7 / 71.7 |
+| ss_cold | 0.122 / 0.122 | 28.4 / 28.5 | 68.6 / 70.6 | 73.2 / 73.3 |
+| ff_cold | 0.203 / 0.203 | 41.1 / 42.3 | 57.8 / 59.3 | 67.0 / 67.1 |
+
+The worst DNL over the 30 samples is -0.311 LSB extracted (sample 6) and -0.300 LSB on the
+schematic (sample 27). The nominal DNL at the MSB carry is -0.507 LSB at ss_hot, where the dnl row
+is not held (pending, msb-carry-dnl).
+
+The project also adds rows of its own (`signoff/multiplier.toml`), all met at every corner:
 - the driver rail check of the code sweep;
 - start-up and wake at weight 0, where each output must reach VCM and not only their difference;
-- en3 and the vdd current without vdd_logic (R7);
-- the leg transmission gate's on-resistance.
+- the output common-mode excursion at wake (0.61 V at worst, ss_cold, against 0.7 V);
+- en3 and the vdd current without vdd_logic;
+- the leg transmission gate's on-resistance;
+- the effect of the layout's wire resistance on the code sweep: 0.052 % FS at tt and 0.047 % FS at
+  ss_hot against 0.1 % FS, and 0.025 % FS on the 127/128 step.
 
-All of these are met at every corner that was run.
+## Layout
 
+The core is drawn by `layout/mul_core.py`, a short KLayout script that places the kit's PCells and
+draws straight tracks. The P and N legs interleave bit by bit with the MSB at the centre, the
+termination and feedback legs sit in the same array, and the leg switches in a row above it. It
+measures 378.2 x 177.1 um (66999 um2). `signoff run signoff/mul_core.toml` gives DRC zero, LVS
+match and the leg-spread row at every corner (0.050 % at worst against 0.2 %), and its planted
+layout fault fails LVS. Extraction is capacitance only, so `scripts/wire_res.py` computes every
+wire's resistance from the geometry into `layout/mul_core_wires.txt`, and the `wires` bench puts
+it into the extracted core. `scripts/layout_rules.py` measures LU.b and the wide-line spacing rules,
+which the kit's deck does not check between two wide lines.
+
+![mul_core layout](doc/img/mul_core_layout.png)
+
+The corner crossings of the specification's ranges are run once outside CI (`make crossings`,
+[doc/crossings.md](doc/crossings.md)). Every row's figure is met there, and the nominal DNL at the
+MSB carry reaches -0.797 LSB at slow MOS with low-R passives.
 
 ## Use
 
-    make run     # the main job: the product at typical (bench func) and the code-error curve of all
-                 # 511 weights at +-1 V (bench codes), written to build/codes_curve_tt.csv, with its
-                 # worst points printed
-    make test    # the test command (CI runs it): pytest, then `signoff run` on every configuration
-                 # in signoff/, then the pending list
+    make run        # the main job: the product at typical (bench func) and the code-error curve of
+                    # all 511 weights at +-1 V (bench codes), written to build/codes_curve_tt.csv,
+                    # with its worst points printed
+    make test       # the test command (CI runs it): pytest, the layout rules, then `signoff run` on
+                    # every configuration in signoff/, then the pending list
+    make layout     # the core's GDS, build/gds/mul_core.gds (never committed)
+    make pex        # the extracted core with parallel fingers merged, which every bench simulates
+    make wires      # the core's wire resistances, copied to layout/mul_core_wires.txt
+    make crossings  # the corner crossings, once outside CI
 
 `make test` needs these tools of the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3 with venv, and **`signoff`**, the project's sign-off command. The command judges the
+Python 3 with venv, a Python with the klayout module (`$PYTHON_EXE`), and **`signoff`**, the project's sign-off command. The command judges the
 benches' figures against the locked limits at every corner and over mismatch samples. Its last
 line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list, and a release is not cut then. `make` installs the Python
@@ -113,11 +146,13 @@ uses and stops with a message when a tool that no registry gives is missing.
 | path | what |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: mul_core, mul_drv, mul_drv_en, mul_ota, mul_bias (the signoff cells), and mul_top, which wires them |
-| benches/ | plain ngspice decks: func, codes, ac, thd, step, wake, stab, startup, noise, ron; benches/inc holds the shared bench conditions, the weight lines and the operating-point guesses |
-| scripts/measure.py | the measurements that need a script (DNL and code error, THD, settling, wake and start-up), with tests in tests/ |
-| signoff/ | multiplier.toml (the configuration), multiplier.limits.toml (a copy of the locked limits), pending (what is open) |
-| doc/design_review.rst | the design-review findings, each with its fix and the run that covers it |
-| doc/notes/ | one note for each design failure met, with cause and fix |
+| benches/ | plain ngspice decks: func, codes, ac, thd, step, wake, stab, startup, noise, ron, and legs for the core alone; benches/inc holds the shared bench conditions, the weight lines, the operating-point guesses and the forcing of the code sweep |
+| layout/ | mul_core.py, the script that draws the core, and mul_core_wires.txt, its wire resistances (generated by scripts/wire_res.py) |
+| scripts/ | measure.py (the benches' measurements), wire_res.py and wire_effect.py (wire resistance and its bench), merge_fingers.py (the extracted netlist for simulation), layout_rules.py (LU.b and wide-line spacing), plot_layout.py (the layout picture) |
+| signoff/ | multiplier.toml (the whole circuit), mul_core.toml (the drawn core alone), copies of the locked limits, pending (what is open) |
+| crossings/ | the configuration of the corner crossings, run by `make crossings` |
+| tests/ | pytest of the scripts; cases/ holds the inputs with known answers, faults/ the planted layout fault |
+| doc/ | design_review.rst (the review findings, each with its fix and the run that covers it), crossings.md, notes/ (one note for each design failure met, with cause and fix), img/ |
 
 The bench conditions are the same for every deck (`benches/inc/bench_io.inc`):
 - vdd and vdd_logic each come through 0.5 Ohm.

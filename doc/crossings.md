@@ -5,11 +5,11 @@ supply and low passives. The specification's ranges also allow the crossings bel
 once, outside CI, before the corners are closed. At each crossing the shortest bench of each block
 runs, and the code sweep gives the nominal DNL. The configuration `crossings/crossings.toml` holds
 the same blocks and benches as the CI configuration, with the crossings as its corners and no rows.
-`make crossings` runs all of it in under 4 minutes on 2 cores.
+`make crossings` runs all of it.
 
-Every figure here is from the schematic. All blocks are on transistors, and the core is its
-hand-written netlist (the CI configuration simulates the core extracted). No figure is from the
-model.
+Every figure here is from transistors with the drawn core extracted (capacitance only, its
+parallel fingers merged, as in CI). The other blocks are their SPICE netlists. No figure is from
+the model.
 
 ## 1. Crossings
 
@@ -34,27 +34,27 @@ CI corners. The crossings are not rows, so no limit is judged here. Every row's 
 | figure | limit | ss_cold_hv | ff_hot_lv | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|---|---|
 | product error, func (% FS) | <= 1 | 0.194 | 0.147 | | |
-| code error, codes (% FS) | <= 0.5 | 0.194 (w = -255, -1 V) | 0.162 (w = -229, +1 V) | 0.170 (w = -127, -1 V) | 0.167 (w = -255, -1 V) |
+| code error, codes (% FS) | <= 0.5 | 0.194 (w = -255, -1 V) | 0.162 (w = -229, -1 V) | 0.170 (w = -127, -1 V) | 0.167 (w = -255, -1 V) |
 | gain error, codes (%) | | -0.195 | -0.116 | +0.015 | -0.168 |
 | driver faults in the sweep, codes | 0 | 0 | 0 | 0 | 0 |
 | nominal DNL, codes (LSB) | | -0.019 (at -241) | -0.327 (at -128) | **-0.797** (at -128) | -0.025 (at -241) |
-| settling 0 to +128, step (ns) | <= 100 | 20.4 | | | |
-| glitch, step (mV) | | 2.5 | | | |
+| settling 0 to +128, step (ns) | <= 100 | 19.3 | | | |
+| glitch, step (mV) | | 4.3 | | | |
 | start-up, worst order and weight (us) | <= 2 | 1.499 | | | |
 | start-up at weight 0, vdd first (us) | <= 2 | 1.410 | | | |
 | en3 without vdd_logic (V) | <= 0.3 | 1.7e-12 | | | |
 | vdd current without vdd_logic (uA) | <= 2 | 0.003 | | | |
-| -3 dB bandwidth at w = 255, ac (MHz) | >= 20 | | 37.6 | 36.8 | 29.2 |
-| peaking, ac (dB) | | | 0.19 | 0.13 | 0.00 |
-| DM phase margin, w = 0 / 255 (deg) | >= 45 | | 52.6 / 60.3 | 52.4 / 61.2 | 72.0 / 72.1 |
-| CM phase margin (deg) | >= 45 | | 65.3 | 66.2 | 72.4 |
-| wake, w = 255 / 0 (ns) | <= 300 | | 65.6 / 37.7 | | |
-| output CM excursion at wake, w = 255 / 0 (V) | | | 0.510 / 0.470 | | |
+| -3 dB bandwidth at w = 255, ac (MHz) | >= 20 | | 36.4 | 35.7 | 29.1 |
+| peaking, ac (dB) | | | 0.48 | 0.42 | 0.01 |
+| DM phase margin, w = 0 / 255 (deg) | >= 45 | | 51.1 / 57.0 | 50.8 / 57.7 | 70.3 / 68.6 |
+| CM phase margin (deg) | >= 45 | | 65.2 | 66.2 | 72.3 |
+| wake, w = 255 / 0 (ns) | <= 300 | | 68.7 / 37.6 | | |
+| output CM excursion at wake, w = 255 / 0 (V) | <= 0.7 | | 0.513 / 0.437 | | |
 | active power (mW) | | | 6.27 | | |
 | sleep current (uA) | <= 2 | | 0.115 | | |
 
-The nominal DNL at the CI corners, from the same core and the same code sweep, is given for
-comparison.
+The nominal DNL at the CI corners, from the same extracted core and the same code sweep (the CI
+run `signoff run signoff/multiplier.toml`), is given for comparison.
 
 | corner | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -71,17 +71,23 @@ typical only, so no locked row is missed, and the code error stays at 0.170% FS.
 mended here and stays listed as open. A DNL above -1 LSB keeps the transfer monotonic at the
 crossing.
 
+The differential phase margin at weight 0 is lowest at the hot crossings (50.8 deg at ss_bcs_hot,
+51.1 deg at ff_hot_lv), against 57.8 deg at the worst CI corner, with 0.4 to 0.5 dB of peaking.
+It is above the 45 deg of its row. The extracted wiring capacitance is the kit's typical value
+at every crossing, and only the kit's own capacitors follow the cap corner.
+
 No block stopped working at a crossing. Every sweep point had its drivers on their rails and in
 their state, including ss_cold_hv, where the level shifters see 1.08 V against 3.63 V.
 
 ## 4. Runs
 
-Each table comes from these runs of one version of the project (schematic, crossings as corners):
+Each table comes from these runs of one version of the project (extracted core, crossings as
+corners in the first three):
 
     signoff sim crossings/crossings.toml step func startup codes --corner ss_cold_hv --out build/cross/ss_cold_hv -j 2
     signoff sim crossings/crossings.toml stab ac wake func codes --corner ff_hot_lv --out build/cross/ff_hot_lv -j 2
     signoff sim crossings/crossings.toml codes ac stab --corner ss_bcs_hot,ff_wcs_cold --out build/cross/passives -j 2
-    signoff sim signoff/multiplier.toml codes --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --schematic --out build/cross/codes_ci -j 2
+    signoff run signoff/multiplier.toml
 
-The first three are `make crossings`. Each run leaves spec/table.md and spec/values.csv in its
-folder.
+The first three are `make crossings`, which first builds the extracted core (`make pex`). Each run leaves spec/table.md and spec/values.csv in
+its folder.
