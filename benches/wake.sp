@@ -31,7 +31,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(outp) v(outn) v(vcm) v(ibias) i(vdd) i(vdl) v(vdd_s) v(vdl_s)
-tran 0.2n 1600n 0 0.5n
+tran 0.2n 1600n 0 1n
 let psup = -(v(vdd_s)*i(vdd) + v(vdl_s)*i(vdl))
 let isup = -(i(vdd) + i(vdl))
 meas tran p_awake avg psup from=1500n to=1600n
@@ -48,7 +48,7 @@ wrdata wake_255.dat v(outp) v(outn) v(vcm)
 * weight 0
 alterparam wt=0
 reset
-tran 0.2n 1600n 0 0.5n
+tran 0.2n 1600n 0 1n
 let isup0 = -(i(vdd) + i(vdl))
 meas tran i_asleep0 avg isup0 from=600n to=950n
 wrdata wake_0.dat v(outp) v(outn) v(vcm)
