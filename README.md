@@ -67,7 +67,7 @@ what is open.
 | bandwidth: -3 dB at w = 255, 2 pF, extracted core | >= 20 MHz | 32.2 MHz | 25.7 MHz (ss_hot) | yes |
 | thd: 5 MHz, 2 Vpp, w = 255 | <= -46 dBc | -70.8 dBc | -63.1 dBc (ss_hot) | yes |
 | settling: 0 -> +128 to 0.5 % FS | <= 100 ns | 26.9 ns | 32.5 ns (ss_hot) | yes |
-| wake: enable to 1 % FS, w = 255 and 0 | <= 300 ns | 74.7 ns | 88.2 ns (ss_hot) | yes |
+| wake: enable to 1 % FS, w = 255 and 0 | <= 300 ns | 74.6 ns | 88.1 ns (ss_hot) | yes |
 | power: awake, both supplies, tt | <= 11 mW | 7.00 mW | (tt only) | yes |
 | stability_dm: phase margin, w = 0 and 255 | >= 45 deg | 60.3 deg | 57.8 deg (ff_cold) | yes |
 | stability_cm: phase margin of the CMFB loop | >= 45 deg | 69.4 deg | 67.0 deg (ff_cold) | yes |
@@ -139,7 +139,8 @@ benches' figures against the locked limits at every corner and over mismatch sam
 line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list, and a release is not cut then. `make` installs the Python
 packages, pinned in requirements.txt, into build/venv. `.ci/run` installs the Debian packages it
-uses and stops with a message when a tool that no registry gives is missing.
+uses and stops with a message when a tool that no registry gives is missing. On a clean clone CI
+takes 8 minutes on 8 cores, and the multiplier's signoff run takes 16 minutes on 2 cores.
 
 ## Files
 

@@ -89,5 +89,6 @@ corners in the first three):
     signoff sim crossings/crossings.toml codes ac stab --corner ss_bcs_hot,ff_wcs_cold --out build/cross/passives -j 2
     signoff run signoff/multiplier.toml
 
-The first three are `make crossings`, which first builds the extracted core (`make pex`). Each run leaves spec/table.md and spec/values.csv in
+The wake figures were made with the wake bench's earlier largest step of 0.5 ns. At 1 ns its
+figures at the CI corners moved by at most 0.1 ns. The first three are `make crossings`, which first builds the extracted core (`make pex`). Each run leaves spec/table.md and spec/values.csv in
 its folder.

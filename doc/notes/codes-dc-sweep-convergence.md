@@ -128,3 +128,16 @@ Each sweep now needs one gmin stepping (its first point) and no transient fallba
 are those of the old deck: code error 0.160 % FS at tt, 0.203 % FS at ff_cold, 0.122 % FS at
 ss_cold and 0.110 % FS at ss_hot; the worst DNL over the 30 samples is -0.2999 LSB (sample 27),
 as before.
+
+**Run times with the core extracted.** With the drawn core extracted (merged fingers, KLU), the
+benches were timed by the deck and log times of each run that `.ci/run` prints, on one version in
+a clean clone:
+
+| run | codes, 34 sweeps | worst codes sweep | all benches | longest run | signoff run, wall |
+|-----|------------------|-------------------|-------------|-------------|-------------------|
+| `.ci/run`, 8 cores, eight runs at once | 1037 s | 41 s (ff_cold) | 2503 s | 96 s (startup, ss_cold) | 340 s (CI 477 s) |
+| `taskset -c 0,1 signoff run signoff/multiplier.toml`, 2 cores | 865 s | 28 s (ss_cold) | 1896 s | 73 s (startup, ff_cold) | 978 s |
+
+A run's time stretches when eight share the machine, so the same benches count 2503 s on 8 cores
+and 1896 s on 2. The wake bench's largest step went from 0.5 ns to 1 ns before these runs. Its
+figures moved by at most 0.1 ns, and its time fell from 397 s to 265 s on 8 cores.
