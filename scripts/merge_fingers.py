@@ -41,14 +41,20 @@ def parse_mos(line):
     return words[0], words[1], words[2], words[3], words[4], words[5].lower(), params
 
 
-def merge(text):
-    """The netlist text with parallel fingers merged; returns (text, devices before, after)."""
+def logical_lines(text):
+    """Netlist lines with their '+' continuations joined."""
     lines = []
     for line in text.split("\n"):
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
+
+
+def merge(text):
+    """The netlist text with parallel fingers merged; returns (text, devices before, after)."""
+    lines = logical_lines(text)
     groups = OrderedDict()
     out = []
     before = 0

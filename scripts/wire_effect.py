@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from merge_fingers import logical_lines  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "codes.sp")
@@ -45,17 +46,6 @@ def read_wires(path):
     if not wires:
         raise MeasureError(f"{path}: no wire")
     return wires
-
-
-def logical_lines(text):
-    """Netlist lines with their '+' continuations joined."""
-    lines = []
-    for line in text.split("\n"):
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
 
 
 def terminals(words, kind):

@@ -3,11 +3,11 @@
 # ==================================================================================================
 import glob
 import os
-import shutil
-import struct
 import subprocess
 
 import pytest
+
+from gds_case import boundary, library
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 SCRIPT = os.path.join(HERE, "..", "scripts", "layout_rules.py")
@@ -16,32 +16,12 @@ CASES = sorted(glob.glob(os.path.join(HERE, "cases", "rules_*.txt")))
 # --------------------------------------------------------------------------------------------------
 # Cases to GDS
 # --------------------------------------------------------------------------------------------------
-
-def real8(value):
-    """GDSII eight-byte real of a positive value (excess-64 exponent of 16, 56-bit mantissa)."""
-    exponent = 64
-    while value >= 1:
-        value /= 16
-        exponent += 1
-    while value < 1 / 16:
-        value *= 16
-        exponent -= 1
-    return bytes([exponent]) + round(value * 2**56).to_bytes(7, "big")
-
-
-def record(kind, data=b""):
-    return struct.pack(">HH", 4 + len(data), kind) + data
-
-
 def write_gds(lines, folder, name):
     """Rectangles "layer datatype x1 y1 x2 y2" in um as the one cell TOP, 1 nm database unit.
 
     A line that isn't exactly that raises, so a garbled case never becomes a smaller layout.
     """
-    stamp = struct.pack(">12H", 2026, 1, 1, 0, 0, 0, 2026, 1, 1, 0, 0, 0)
-    body = [record(0x0002, struct.pack(">H", 600)), record(0x0102, stamp),
-            record(0x0206, b"CASE"), record(0x0305, real8(0.001) + real8(1e-9)),
-            record(0x0502, stamp), record(0x0606, b"TOP\0")]
+    body = []
     for line in lines:
         words = line.split("#")[0].split()
         if not words:
@@ -49,26 +29,10 @@ def write_gds(lines, folder, name):
         if len(words) != 6:
             raise ValueError(f"{name}: not 'layer datatype x1 y1 x2 y2': {line}")
         layer, datatype = int(words[0]), int(words[1])
-        x1, y1, x2, y2 = (round(float(word) * 1000) for word in words[2:])
-        corners = [x1, y1, x2, y1, x2, y2, x1, y2, x1, y1]
-        body += [record(0x0800), record(0x0D02, struct.pack(">h", layer)),
-                 record(0x0E02, struct.pack(">h", datatype)),
-                 record(0x1003, struct.pack(">10i", *corners)), record(0x1100)]
-    body += [record(0x0700), record(0x0400)]
+        body += boundary(layer, datatype, *(round(float(word) * 1000) for word in words[2:]))
     path = os.path.join(folder, name + ".gds")
     with open(path, "wb") as handle:
-        handle.write(b"".join(body))
-    return path
-
-
-@pytest.fixture(scope="module")
-def python_exe():
-    path = os.environ.get("PYTHON_EXE")
-    if not path or not shutil.which(path):
-        pytest.fail("PYTHON_EXE is not set to the Python that has the klayout module")
-    probe = subprocess.run([path, "-c", "import klayout.db"], capture_output=True, text=True)
-    if probe.returncode != 0:
-        pytest.fail(f"{path} has no klayout module: {probe.stderr.strip()}")
+        handle.write(library({"TOP": body}))
     return path
 
 

@@ -3,11 +3,12 @@
 # ==================================================================================================
 import glob
 import os
-import shutil
 import struct
 import subprocess
 
 import pytest
+
+from gds_case import boundary, library, record, string
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 SCRIPT = os.path.join(HERE, "..", "scripts", "wire_res.py")
@@ -20,27 +21,6 @@ VIA1 = 9.0                          # Ohm, one Via1 cut in the kit's typical val
 # --------------------------------------------------------------------------------------------------
 # Cases to GDS
 # --------------------------------------------------------------------------------------------------
-def real8(value):
-    """GDSII eight-byte real of a positive value (excess-64 exponent of 16, 56-bit mantissa)."""
-    exponent = 64
-    while value >= 1:
-        value /= 16
-        exponent += 1
-    while value < 1 / 16:
-        value *= 16
-        exponent -= 1
-    return bytes([exponent]) + round(value * 2**56).to_bytes(7, "big")
-
-
-def record(kind, data=b""):
-    return struct.pack(">HH", 4 + len(data), kind) + data
-
-
-def string(kind, text):
-    data = text.encode()
-    return record(kind, data + b"\0" * (len(data) % 2))
-
-
 def nm(word):
     return round(float(word) * 1000)
 
@@ -62,10 +42,7 @@ def write_gds(lines, path):
         if words[0] == "box" and len(words) == 7 and words[2] in LAYERS:
             layer, datatype = LAYERS[words[2]]
             x1, y1, x2, y2 = (nm(word) for word in words[3:])
-            body = [record(0x0800), record(0x0D02, struct.pack(">h", layer)),
-                    record(0x0E02, struct.pack(">h", datatype)),
-                    record(0x1003, struct.pack(">10i", x1, y1, x2, y1, x2, y2, x1, y2, x1, y1)),
-                    record(0x1100)]
+            body = boundary(layer, datatype, x1, y1, x2, y2)
             cells.setdefault(words[1], []).extend(body)
         elif words[0] == "text" and len(words) == 6 and words[1] in LAYERS:
             cells["TOP"] += [record(0x0C00), record(0x0D02, struct.pack(">h", LAYERS[words[1]][0])),
@@ -77,31 +54,14 @@ def write_gds(lines, path):
                              record(0x1003, struct.pack(">2i", nm(words[2]), nm(words[3]))), record(0x1100)]
         else:
             raise ValueError(f"not a case line: {line}")
-    stamp = struct.pack(">12H", 2026, 1, 1, 0, 0, 0, 2026, 1, 1, 0, 0, 0)
-    data = [record(0x0002, struct.pack(">H", 600)), record(0x0102, stamp), string(0x0206, "CASE"),
-            record(0x0305, real8(0.001) + real8(1e-9))]
-    for name in sorted(cells, key=lambda cell: cell == "TOP"):
-        data += [record(0x0502, stamp), string(0x0606, name)] + cells[name] + [record(0x0700)]
-    data.append(record(0x0400))
     with open(path, "wb") as handle:
-        handle.write(b"".join(data))
+        handle.write(library(cells))
     return str(path)
 
 
 # --------------------------------------------------------------------------------------------------
 # Running the script
 # --------------------------------------------------------------------------------------------------
-@pytest.fixture(scope="module")
-def python_exe():
-    path = os.environ.get("PYTHON_EXE")
-    if not path or not shutil.which(path):
-        pytest.fail("PYTHON_EXE is not set to the Python that has the klayout module")
-    probe = subprocess.run([path, "-c", "import klayout.db"], capture_output=True, text=True)
-    if probe.returncode != 0:
-        pytest.fail(f"{path} has no klayout module: {probe.stderr.strip()}")
-    return path
-
-
 def run_script(python_exe, gds, out):
     done = subprocess.run([python_exe, SCRIPT, str(gds), str(out)], capture_output=True, text=True,
                           timeout=120)
