@@ -140,7 +140,7 @@ line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means
 that failed is on the pending list, and a release is not cut then. `make` installs the Python
 packages, pinned in requirements.txt, into build/venv. `.ci/run` installs the Debian packages it
 uses and stops with a message when a tool that no registry gives is missing. On a clean clone CI
-takes 8 minutes on 8 cores, and the multiplier's signoff run takes 16 minutes on 2 cores.
+takes 6 to 8 minutes on 8 cores, and the multiplier's signoff run takes 16 minutes on 2 cores.
 
 ## Files
 

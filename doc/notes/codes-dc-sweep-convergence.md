@@ -130,14 +130,18 @@ ss_cold and 0.110 % FS at ss_hot; the worst DNL over the 30 samples is -0.2999 L
 as before.
 
 **Run times with the core extracted.** With the drawn core extracted (merged fingers, KLU), the
-benches were timed by the deck and log times of each run that `.ci/run` prints, on one version in
-a clean clone:
+benches were timed by the deck and log times of each run that `.ci/run` prints, with the same benches and
+cells, each from a clean clone:
 
 | run | codes, 34 sweeps | worst codes sweep | all benches | longest run | signoff run, wall |
 |-----|------------------|-------------------|-------------|-------------|-------------------|
-| `.ci/run`, 8 cores, eight runs at once | 1037 s | 41 s (ff_cold) | 2503 s | 96 s (startup, ss_cold) | 340 s (CI 477 s) |
+| `.ci/run`, 8 cores, first clean clone | 1037 s | 41 s (ff_cold) | 2503 s | 96 s (startup, ss_cold) | 340 s (CI 477 s) |
 | `taskset -c 0,1 signoff run signoff/multiplier.toml`, 2 cores | 865 s | 28 s (ss_cold) | 1896 s | 73 s (startup, ff_cold) | 978 s |
+| `.ci/run`, 8 cores, second clean clone | 868 s | 25 s (every corner) | 2039 s | 78 s (startup, ss_cold) | 272 s (CI 379 s) |
 
-A run's time stretches when eight share the machine, so the same benches count 2503 s on 8 cores
-and 1896 s on 2. The wake bench's largest step went from 0.5 ns to 1 ns before these runs. Its
+A run's time stretches when eight share the machine, so the same benches counted 2503 s and
+2039 s in two clean-clone CI runs on 8 cores, and 1896 s on 2. Every figure was the same in all
+three. No run took over 10 minutes and CI stayed under 30 minutes in every case. The benches' total
+was under 40 single-core minutes in the second CI run and on 2 cores, and over it (41.7
+minutes) in the first CI run. The wake bench's largest step went from 0.5 ns to 1 ns before these runs. Its
 figures moved by at most 0.1 ns, and its time fell from 397 s to 265 s on 8 cores.
