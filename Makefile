@@ -18,7 +18,7 @@ WIRES := build/wires/mul_core_wires.txt
 .PHONY: all venv run test pytest signoff pending clean
 
 # everything built from source
-all: venv layout
+all: venv layout loader
 
 # Python environment
 venv: $(VENV)/.done
@@ -40,7 +40,7 @@ run: venv
 pytest: venv
 	python3 -m pytest -q tests
 
-signoff: venv layout pex $(WIRES)
+signoff: venv layout pex $(WIRES) loader
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; start=$$(date +%s); \
 	  signoff run $$config; \
@@ -96,3 +96,53 @@ crossings: venv pex
 	signoff sim $(CROSSINGS) step func startup codes --corner ss_cold_hv --out build/cross/ss_cold_hv -j 2
 	signoff sim $(CROSSINGS) stab ac wake func codes --corner ff_hot_lv --out build/cross/ff_hot_lv -j 2
 	signoff sim $(CROSSINGS) codes ac stab --corner ss_bcs_hot,ff_wcs_cold --out build/cross/passives -j 2
+
+# model records over mismatch and at the crossings, once outside CI
+MODEL_RECORDS := benches/model/records.toml
+.PHONY: model-records
+model-records: venv pex
+	signoff sim $(MODEL_RECORDS) model_blocks --corner tt --samples 30 --out build/model_records/samples -j 2
+	signoff sim $(MODEL_RECORDS) model --corner ss_cold_hv,ff_hot_lv,ss_bcs_hot,ff_wcs_cold --out build/model_records/crossings -j 2
+	python3 scripts/model_records.py build/model_records
+
+# datasheet plots from a run's tables (the whole run by default)
+RUN   ?= build/signoff/multiplier
+LABEL ?= signoff run signoff/multiplier.toml
+.PHONY: plots plots-run
+plots: venv
+	python3 scripts/plot_datasheet.py $(RUN) --out doc/img --label "$(LABEL)"
+
+# the benches the plots need, on the extracted core
+plots-run: venv pex
+	signoff sim signoff/multiplier.toml codes ac wake step serial --out build/plots/run -j 2
+
+# ==================================================================================================
+# weight loader through the kit's stock OpenROAD flow
+# ==================================================================================================
+LOADER_WORK    := $(CURDIR)/build/loader
+LOADER_RESULTS := $(LOADER_WORK)/results/ihp-sg13g2/mul_loader/base
+LOADER_SPICE   := build/loader/mul_loader.spice
+LOADER_GUESS   := build/loader/mul_loader_reset.inc
+LOADER_SOURCES := rtl/mul_loader.sv flow/config.mk flow/mul_loader.sdc flow/make_tracks.tcl \
+                  flow/fastroute.tcl flow/post_cts.tcl flow/corner_slack.tcl
+
+# The flow's own scripts need a Python with yaml, which the venv lacks, so it runs without the venv.
+LOADER_FLOW := env PATH=$(subst $(CURDIR)/$(VENV)/bin:,,$(PATH)) \
+               $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+               FLOW_HOME=$(FLOW_HOME) WORK_HOME=$(LOADER_WORK) NUM_CORES=1
+
+.PHONY: loader
+loader: $(LOADER_SPICE) $(LOADER_GUESS)
+
+# ORFS tracks its stages by time stamps only, so any change to a source restarts it from synthesis.
+$(LOADER_RESULTS)/6_final.odb: $(LOADER_SOURCES)
+	rm -rf $(LOADER_WORK)/logs $(LOADER_WORK)/objects $(LOADER_WORK)/reports $(LOADER_WORK)/results
+	$(LOADER_FLOW) finish
+	$(LOADER_FLOW) $(LOADER_RESULTS)/6_final.cdl
+
+$(LOADER_SPICE): $(LOADER_RESULTS)/6_final.odb flow/gates_spice.py
+	python3 flow/gates_spice.py $(LOADER_RESULTS)/6_final.cdl $@
+
+# reset-state guesses of the loader's nodes for the serial bench's operating point
+$(LOADER_GUESS): $(LOADER_SPICE) flow/reset_guess.py
+	python3 flow/reset_guess.py $(LOADER_SPICE) $@

@@ -37,5 +37,9 @@ let bw_mhz = f3/1e6
 let peak_db = gpk
 echo "bw_mhz = $&bw_mhz"
 echo "peak_db = $&peak_db"
+* response for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat gn
 .endc
 .end

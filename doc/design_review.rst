@@ -104,8 +104,9 @@ The table holds every finding, in the order in which it was raised.
      - The serial loader's bit order and load timing were undefined.
      - medium
      - s first, then m7 down to m0, each sampled on a rising ``clk``. On a later rising ``clk``
-       with ``ld`` high the nine bits go to ``w`` at once. The loader is not built yet.
-     - The loader's self-checking bench (pending, mul_loader).
+       with ``ld`` high the nine bits go to ``w`` at once, and the shift register holds.
+     - ``loader_sim`` (rows loader_bench, loader_reset), its planted fault (bit order reversed),
+       and the ``serial`` bench on the routed gate netlist at every corner.
    * - R10
      - Once the core is drawn, a slip in its schematic changes no simulation, and LVS cannot see
        the on-resistance correction (under its 1 % tolerance).
@@ -119,8 +120,8 @@ The table holds every finding, in the order in which it was raised.
        both and model_agreement cannot catch it.
      - medium
      - A row of the project's own on a figure of the model, with the model's fault aimed at it.
-       Not built yet.
-     - The model's fault (pending, fault-circuit-model).
+     - Own row model_msb_dnl at tt, and the ``[[fault]]`` layout_msb_leg_uncorrected of
+       ``signoff/multiplier.toml``.
    * - R12
      - A P and an N leg swapped in the interleave keep every connection and move no figure.
      - low
@@ -168,6 +169,20 @@ The table holds every finding, in the order in which it was raised.
        computed and simulated (case 2). The buses are still up to 0.88 Ohm against the plan's
        0.5 Ohm (pending, bus-budget).
      - ``wires`` bench; the core's layout note.
+   * - X5
+     - With the loader's gate netlist in the circuit, the operating point awake at weight 0 failed
+       at ff_cold, and the kit's flip-flops held in reset did not converge at any corner.
+     - medium
+     - The serial bench starts asleep with the loader out of reset, with guesses for every node
+       of the gate netlist, and pulses reset in the transient.
+     - ``serial`` bench at every corner; the note on the serial bench.
+   * - X6
+     - The code error of the nominal corners does not bound a mismatch sample: the op-amp's
+       offset and the legs' mismatch add a gain and an offset error in each sample.
+     - medium
+     - None in the circuit. The datasheet gives the code error over the 30 samples (model
+       records) beside the nominal corners, where the row is held.
+     - ``make model-records``; the datasheet's mismatch section.
 
 2. What was not run
 -------------------

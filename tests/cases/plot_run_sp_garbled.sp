@@ -1,0 +1,1 @@
+* run at 3.3 V
