@@ -17,6 +17,12 @@
 * With the loader in the circuit the operating point does not converge directly, so its nodes get
 * guesses at their reset values and the DC iteration limit is raised to 500.
 .option rshunt=1e12 itl1=500
+* First-order (backward Euler) integration: with gear's second order the transient stopped at
+* ff_cold with "timestep too small" at a clock or data edge, at a different edge for each small
+* change of the deck (doc/notes/serial-operating-point.md). The measured points are averages of
+* settled levels, which the integration order does not move (0.124 % FS both ways at ff_cold up to
+* the point where gear stopped).
+.option maxord=1
 
 Vdd vdd_s 0 {vdd}
 Vdl vdl_s 0 {vdd_logic}

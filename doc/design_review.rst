@@ -174,7 +174,9 @@ The table holds every finding, in the order in which it was raised.
        at ff_cold, and the kit's flip-flops held in reset did not converge at any corner.
      - medium
      - The serial bench starts asleep with the loader out of reset, with guesses for every node
-       of the gate netlist, and pulses reset in the transient.
+       of the gate netlist, and pulses reset in the transient. Its transient integrates with
+       first order (backward Euler), because gear's second order stopped at a clock or data edge
+       at ff_cold.
      - ``serial`` bench at every corner; the note on the serial bench.
    * - X6
      - The code error of the nominal corners does not bound a mismatch sample: the op-amp's
@@ -187,7 +189,13 @@ The table holds every finding, in the order in which it was raised.
 2. What was not run
 -------------------
 
-Mismatch is run only in ``codes`` (30 samples at tt, for dnl). THD, settling, wake and start-up
+In the sign-off run, mismatch is run only in ``codes`` (30 samples at tt, for dnl). THD, settling, wake and start-up
 are nominal runs at each corner. The op-amp's sigma(Vos) and input noise density come from its
-design decks, not from a product bench. The loader, the model, the datasheet and the circuit and
-logic faults are not built, and their rows are listed in ``signoff/pending``.
+design decks; the model bench measures the op-amp's nominal gain, offset and noise density at each
+corner, and its offset over the 30 samples comes from the model records. The
+511-weight linearity over the 30 samples and the curves at the corner crossings come from the
+model (``make model-records``), not from transistor sweeps of every sample, which CI does not run.
+The loader's timing is the flow's static timing at the kit's two Liberty corners; the gate netlist
+is simulated at transistor level only in the ``serial`` bench, which loads two weights. The serial
+bench integrates with first order (backward Euler) at every corner, because gear's second order
+stopped at ff_cold; its figures are averages of settled levels.

@@ -10,9 +10,12 @@ KIT = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech', 'klayout')
 sys.path += [os.path.join(KIT, 'python'),
              os.path.join(KIT, 'python', 'pycell4klayout-api', 'source', 'python')]
 
-# The PCell library writes and deletes files in TMPDIR on import, so every run gets its own.
+# The PCell library writes and deletes files in the temporary folder on import, so every run gets
+# its own. tempfile caches its folder at its first use (the mkdtemp here), so the cache is set too:
+# TMPDIR alone reaches only child processes.
 TMP = tempfile.mkdtemp(prefix='mul_core_')
 os.environ['TMPDIR'] = TMP
+tempfile.tempdir = TMP
 
 import klayout.db as db            # noqa: E402
 import sg13g2_pycell_lib           # noqa: E402,F401

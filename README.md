@@ -9,20 +9,24 @@ to 85 C. The circuit is an inverting summer with two R-2R ladders in its input. 
 its termination and the feedback resistor carries one identical transmission gate, and that
 gate's on-resistance is subtracted from the leg's rppd, so the legs track over corners. The sign
 selector's on-resistance comes out of the first series resistor in the same way. Between bursts
-the multiplier sleeps, drawing nanoamps, and it wakes in 75 ns at typical and 88 ns at worst.
+the multiplier sleeps, drawing 0.14 uA on fast silicon at 85 C, and it wakes in 75 ns at typical and 88 ns at worst.
 
 The whole multiplier is on transistors, and its core (both ladders, their switches, the sign
 selector, the termination and feedback legs and Cf) is drawn, DRC and LVS clean, and simulated
-extracted in every bench. Every locked row that has its part built is met at every corner and in
-the 30 mismatch samples (SIGNOFF OPEN: what fails is on the pending list). The serial loader, the
-model and the datasheet are still open, and `signoff/pending` lists each one.
+extracted in every bench. The weight arrives serially at 1 MHz into a loader written in
+SystemVerilog and taken through the kit's OpenROAD flow in sg13g2_stdcell, whose routed gate
+netlist drives the analog top in the whole-circuit bench `serial`. A Python model of the errors,
+noise and bandwidth (`model/`, [doc/model.md](doc/model.md)) is fed from block simulations at each
+corner and held to the transistors. The datasheet is [doc/datasheet.md](doc/datasheet.md). Every
+locked row that gates is met at every corner and in the 30 mismatch samples; the stretch row noise
+is missed at ss_hot. `signoff/pending` lists that and the project's own aims that are not met yet,
+each with its figure and reason.
 
 ## Block diagram
 
 ```
                      vdd_logic domain (1.2 V)      |  vdd domain (3.3 V)
- s, m7..m0 (bench, through kit buffers; the serial  |
- loader is not built yet) ---------------------> [mul_drv x9] --sgn/sgnb, b/bb[7:0]--+
+ clk, rst_n, sdi, ld --> [mul_loader] --s, m7..m0--> [mul_drv x9] --sgn/sgnb, b/bb[7:0]--+
  en ---------------------------------------------> [mul_drv_en] --en3/en3b--+        |
                                                                             |        v
  inp, inn --> [mul_core: sign selector -> P and N corrected R-2R ladders, feedback legs, Cf]
@@ -45,7 +49,8 @@ positive.
 | dump | force line of VCM: takes the ladders' common-mode dump current; meets vcm only at the source (Kelvin) |
 | ibias | 10 uA from the system, sunk to vss at all times |
 | en | 1.2 V logic: 1 awake, 0 asleep (outputs clamped to dump, weight kept) |
-| s, m7..m0 | 1.2 V logic weight: s = 1 negative, m7 the MSB |
+| s, m7..m0 | 1.2 V logic weight from the loader: s = 1 negative, m7 the MSB |
+| clk, rst_n, sdi, ld | 1.2 V logic, the loader's serial port: 1 MHz clock, asynchronous reset to weight 0 (active low), data (s first, then m7 down to m0), and load (copies the nine bits to the weight on a rising clk) |
 | vdd, vdd_logic, vss | 3.3 V, 1.2 V, ground |
 
 ## Results
@@ -56,7 +61,11 @@ worst of the four corners (ss_hot, ss_cold, ff_cold). Every figure comes from on
 (capacitance only, parallel fingers merged) and the other blocks as their SPICE netlists. The
 report is build/signoff/multiplier/spec/table.md and values.csv. The review table
 ([doc/design_review.rst](doc/design_review.rst)) lists the findings, and `signoff/pending` gives
-what is open.
+what is open. The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives every row per corner with
+its source, the mismatch statistics, the loader's timing and the layout's figures. Signoff's table
+labels every multiplier row "on the schematic", its word for kind `models`; the core in those runs
+is the extracted netlist of `make pex` (build/signoff/multiplier/spec/*/*/cells.spice says so in
+its first lines).
 
 | row | limit | tt figure | worst over the corners | met |
 |---|---|---|---|---|
@@ -72,10 +81,10 @@ what is open.
 | stability_dm: phase margin, w = 0 and 255 | >= 45 deg | 60.3 deg | 57.8 deg (ff_cold) | yes |
 | stability_cm: phase margin of the CMFB loop | >= 45 deg | 69.4 deg | 67.0 deg (ff_cold) | yes |
 | startup: supplies in either order, w = 0 and 255 | <= 2 us | 1.50 us | 1.50 us (the second supply is up at 1.5 us) | yes |
-| model_agreement | <= 0.2 % FS | not built | | no (pending) |
+| model_agreement: model against transistors, code-error curve | <= 0.2 % FS | 0.0024 % FS | 0.0097 % FS (ss_hot) | yes |
 | noise (stretch): 20 MHz, w = 255 | <= 120 uVrms | 115.5 uVrms | 133.4 uVrms (ss_hot) | at tt, ss_cold and ff_cold (stretch, gates nothing) |
 | sleep_current (stretch): ff, 85 C | <= 2 uA | | 0.140 uA (ff_cold at 85 C) | yes |
-| loader_bench, loader_reset, loader_setup_slack, loader_hold_slack, loader_route | 0 failures, 0 unknowns, >= 0 ns, 0 violations | not built | | no (pending) |
+| loader_bench, loader_reset, loader_setup_slack, loader_hold_slack, loader_route | 0 failures, 0 unknowns, >= 0 ns, >= 0 ns, 0 violations | 0, 0, 798.15 ns, 0.114 ns, 0 | (one run: Icarus, and the flow at its slow and fast Liberty corners) | yes |
 
 The extracted core is compared below with its hand-written schematic at each corner. The
 schematic figures come from `signoff sim signoff/multiplier.toml codes --corner
@@ -132,14 +141,24 @@ MSB carry reaches -0.797 LSB at slow MOS with low-R passives.
     make pex        # the extracted core with parallel fingers merged, which every bench simulates
     make wires      # the core's wire resistances, copied to layout/mul_core_wires.txt
     make crossings  # the corner crossings, once outside CI
+    make loader     # the loader through the kit's OpenROAD flow, its routed netlist as kit cell
+                    # SPICE (build/loader/mul_loader.spice) and its reset guesses
+    make model-records  # the model over the 30 mismatch samples and at the crossings, once outside CI
+    make plots-run  # the benches the datasheet's curves need, on the extracted core
+    make plots      # the datasheet's curves from a run (RUN=, the whole signoff run by default)
 
 `make test` needs these tools of the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3 with venv, a Python with the klayout module (`$PYTHON_EXE`), and **`signoff`**, the project's sign-off command. The command judges the
+Python 3 with venv, a Python with the klayout module (`$PYTHON_EXE`), Icarus Verilog, Yosys and
+OpenROAD with OpenROAD-flow-scripts and its ihp-sg13g2 platform under `$FLOW_HOME`, and
+**`signoff`**, the project's sign-off command. The command judges the
 benches' figures against the locked limits at every corner and over mismatch samples. Its last
 line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list, and a release is not cut then. `make` installs the Python
 packages, pinned in requirements.txt, into build/venv. `.ci/run` installs the Debian packages it
-uses and stops with a message when a tool that no registry gives is missing. On a clean clone CI
+uses and stops with a message when a tool that no registry gives is missing. Two traps of the
+tools: Icarus stops on the `ifnone` edge paths of the kit's sg13g2_stdcell.v, so `loader_sim`
+simulates a copy without them (every delay there is zero, so nothing else changes); and the flow's
+own scripts need PyYAML, which build/venv lacks, so `make loader` runs the flow without the venv. On a clean clone CI
 takes 6 to 8 minutes on 8 cores, and the multiplier's signoff run takes 16 minutes on 2 cores.
 
 ## Files
@@ -147,13 +166,16 @@ takes 6 to 8 minutes on 8 cores, and the multiplier's signoff run takes 16 minut
 | path | what |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: mul_core, mul_drv, mul_drv_en, mul_ota, mul_bias (the signoff cells), and mul_top, which wires them |
-| benches/ | plain ngspice decks: func, codes, ac, thd, step, wake, stab, startup, noise, ron, and legs for the core alone; benches/inc holds the shared bench conditions, the weight lines, the operating-point guesses and the forcing of the code sweep |
+| benches/ | plain ngspice decks: func, codes, ac, thd, step, wake, stab, startup, noise, ron, serial (the loader's gate netlist in the whole circuit), and legs for the core alone; benches/inc holds the shared bench conditions, the weight and loader lines, the operating-point guesses and the forcing of the code sweep; benches/loader the loader's Icarus benches; benches/model the model's block decks and the configuration of its records |
+| rtl/ | mul_loader.sv, the serial weight loader (synthesisable SystemVerilog) |
+| flow/ | the loader's configuration of the kit's OpenROAD flow (config.mk, mul_loader.sdc and small Tcl hooks), gates_spice.py (the routed netlist as kit cell SPICE) and reset_guess.py (operating-point guesses of the loader in reset) |
+| model/ | the Python model: element values (params.py), the ladder and summer's DC transfer (multiplier.py), noise and bandwidth (dynamics.py), and the curve figures (figures.py) |
 | layout/ | mul_core.py, the script that draws the core, and mul_core_wires.txt, its wire resistances (generated by scripts/wire_res.py) |
-| scripts/ | measure.py (the benches' measurements), wire_res.py and wire_effect.py (wire resistance and its bench), merge_fingers.py (the extracted netlist for simulation), layout_rules.py (LU.b and wide-line spacing), plot_layout.py (the layout picture) |
+| scripts/ | measure.py (the benches' measurements), wire_res.py and wire_effect.py (wire resistance and its bench), merge_fingers.py (the extracted netlist for simulation), layout_rules.py (LU.b and wide-line spacing), plot_layout.py (the layout picture), model_bench.py and model_records.py (the model's bench and its records), loader_sim.py and loader_flow.py (the loader's Icarus bench and flow figures), plot_datasheet.py (the datasheet's curves) |
 | signoff/ | multiplier.toml (the whole circuit), mul_core.toml (the drawn core alone), copies of the locked limits, pending (what is open) |
 | crossings/ | the configuration of the corner crossings, run by `make crossings` |
-| tests/ | pytest of the scripts; cases/ holds the inputs with known answers, faults/ the planted layout fault |
-| doc/ | design_review.rst (the review findings, each with its fix and the run that covers it), crossings.md, notes/ (one note for each design failure met, with cause and fix), img/ |
+| tests/ | pytest of the scripts and the model; cases/ holds the inputs with known answers, faults/ the four planted faults (patches that signoff applies to a copy) |
+| doc/ | datasheet.md, model.md (the model's equations and its records), design_review.rst (the review findings, each with its fix and the run that covers it), crossings.md, notes/ (one note for each design failure met, with cause and fix), img/ |
 
 The bench conditions are the same for every deck (`benches/inc/bench_io.inc`):
 - vdd and vdd_logic each come through 0.5 Ohm.

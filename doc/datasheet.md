@@ -98,15 +98,51 @@ kit buffers on vdd_logic.
 ## 4. Electrical characteristics
 
 The table below gives every locked row of the specification. The figures come from one whole run,
-`signoff run signoff/multiplier.toml` (RUN_WHOLE), with the drawn core extracted from its layout
+`signoff run signoff/multiplier.toml` on this version (SIGNOFF PASS, 31 of 31 rows and 3 of 3
+planted faults; its report is build/signoff/multiplier/spec/table.md and values.csv), with the drawn core extracted from its layout
 (capacitance only, parallel fingers merged) and the op-amp, drivers and bias as their SPICE
 netlists. Rows held at one corner give that corner only.
 
-TABLE_ELECTRICAL
+| row | what | limit | typ (tt) | worst (corner) | source |
+|---|---|---|---|---|---|
+| function_tt | product error, weights of both signs through the logic, +-1 V, settled | <= 1 % FS | 0.156 % FS | (tt only) | extracted core |
+| function | the same at every corner | <= 1 % FS | 0.156 % FS | 0.203 % FS (ff_cold) | extracted core |
+| code_error | all 511 weights at +1 V and -1 V DC | <= 0.5 % FS | 0.160 % FS | 0.203 % FS (ff_cold) | extracted core |
+| dnl | smallest step over -255..+255, worse of +-1 V, 30 mismatch samples | >= -0.5 LSB | -0.021 LSB (nominal) | -0.311 LSB (sample 6) | extracted core |
+| bandwidth | -3 dB at w = +255, 2 pF across the outputs | >= 20 MHz | 32.2 MHz | 25.7 MHz (ss_hot) | extracted core |
+| thd | 5 MHz, 2 Vpp differential, w = +255 | <= -46 dBc | -70.8 dBc | -63.1 dBc (ss_hot) | extracted core |
+| settling | weight 0 to +128 at +1 V, to 0.5 % FS | <= 100 ns | 26.9 ns | 32.5 ns (ss_hot) | extracted core |
+| wake | enable edge to 1 % FS, worse of w = +255 and 0 | <= 300 ns | 74.6 ns | 88.1 ns (ss_hot) | extracted core |
+| power | both supplies, awake and settled | <= 11 mW | 7.00 mW | (tt only) | extracted core |
+| stability_dm | phase margin of the differential loop, worse of w = 0 and +255 | >= 45 deg | 60.3 deg | 57.8 deg (ff_cold) | extracted core |
+| stability_cm | phase margin of the common-mode loop | >= 45 deg | 69.4 deg | 67.0 deg (ff_cold) | extracted core |
+| startup | supplies ramped in either order, w = 0 and +255, to 1 % FS | <= 2 us | 1.50 us | 1.50 us (ss_hot; the second supply is up at 1.5 us) | extracted core |
+| model_agreement | largest gap between the model's and the transistors' code-error curves | <= 0.2 % FS | 0.0024 % FS | 0.0097 % FS (ss_hot) | model against the extracted core |
+| noise (stretch) | output noise over 20 MHz, w = +255, .noise | <= 120 uVrms | 115.5 uVrms | 133.4 uVrms (ss_hot), missed | extracted core |
+| sleep_current (stretch) | both supplies asleep, ff at 85 C | <= 2 uA | | 0.140 uA (ff_cold at 85 C) | extracted core |
+| loader_bench | failures of the self-checking bench | 0 | 0 | (one run) | RTL in Icarus |
+| loader_reset | unknown outputs after reset | 0 | 0 | (one run) | RTL in Icarus |
+| loader_setup_slack | worst setup slack, slow Liberty corner, 5 % derate | >= 0 ns | 798.15 ns | (the flow's slow corner) | routed loader (OpenROAD) |
+| loader_hold_slack | worst hold slack, fast Liberty corner, 5 % derate | >= 0 ns | 0.114 ns | (the flow's fast corner) | routed loader (OpenROAD) |
+| loader_route | violations after detailed routing | 0 | 0 | (one run) | routed loader (OpenROAD) |
 
 The project adds rows of its own, met at every corner of the same run.
 
-TABLE_OWN
+| row | what | limit | typ (tt) | worst (corner) |
+|---|---|---|---|---|
+| codes_bad_points | points of the code sweep with a driver output off its rail or in the wrong state | 0 | 0 | 0 (every corner) |
+| startup_weight0_vdd_first | start-up at weight 0, vdd first, each output to VCM within 1 % FS | <= 2 us | 1.24 us | 1.38 us (ss_cold) |
+| startup_weight0_logic_first | the same, vdd_logic first | <= 2 us | 1.50 us | 1.50 us (ss_hot) |
+| wake_weight0 | wake at weight 0, each output to VCM within 1 % FS | <= 300 ns | 62.7 ns | 87.0 ns (ss_hot) |
+| wake_cm_excursion | largest output common-mode excursion after the enable edge | <= 0.7 V | 0.525 V | 0.605 V (ss_cold) |
+| enable_without_logic_supply | en3 with vdd up and vdd_logic at 0 | <= 0.3 V | 0.7 nV | 5.6 nV (ss_hot) |
+| enable_after_logic_supply_drops | en3 after vdd_logic falls to 0 while awake | <= 0.3 V | 0.7 nV | 5.6 nV (ss_hot) |
+| current_without_logic_supply | vdd current with vdd_logic at 0 | <= 2 uA | 2.9 nA | 4.7 nA (ss_hot) |
+| ron_leg_budget | on-resistance of a leg gate at VCM | <= 80 Ohm | 39.0 Ohm | 70.0 Ohm (ss_hot) |
+| wire_code_error | largest change of the code sweep when the layout's wire resistances are added | <= 0.1 % FS | 0.052 % FS | 0.047 % FS at ss_hot (tt and ss_hot only) |
+| wire_msb_step | change of the 127/128 step with the wire resistances | <= 0.1 % FS | 0.025 % FS | 0.023 % FS at ss_hot (tt and ss_hot only) |
+| serial_mult_err | product error with two weights loaded serially through the routed loader at 1 MHz | <= 1 % FS | 0.114 % FS | 0.124 % FS (ff_cold) |
+| model_msb_dnl | the model's step at the MSB carry, worse of +-1 V | >= -0.5 LSB | -0.002 LSB | (tt only) |
 
 Figure 1 shows the code error of all 511 weights at +1 V and -1 V at each corner, and Figure 2 the
 differential response at w = 255.
@@ -121,7 +157,14 @@ The dnl row runs the code sweep in 30 fixed-seed mismatch samples at tt (the kit
 models, on the extracted core). The 511-weight linearity over the same 30 samples comes from the
 model, fed by each sample's block values (`make model-records`, doc/model.md).
 
-TABLE_MISMATCH
+| figure | source | mean | sigma | worst |
+|---|---|---|---|---|
+| smallest DNL over -255..+255, worse of +-1 V (row dnl) | extracted core, transistors, 30 samples, whole run | -0.160 LSB | 0.073 LSB | -0.311 LSB (sample 6) |
+| code error over 511 weights at +-1 V | model, 30 samples, make model-records | 0.329 % FS | 0.162 % FS | 0.808 % FS |
+| gain error at w = +255 | model, 30 samples | -0.141 % | 0.076 % | -0.372 % |
+| smallest DNL | model, 30 samples | -0.163 LSB | 0.090 LSB | -0.473 LSB |
+| DNL at the MSB carry | model, 30 samples | -0.116 LSB | 0.138 LSB | -0.473 LSB |
+| op-amp input offset | op-amp deck, 30 samples | 0.25 mV | 0.62 mV | 2.02 mV |
 
 ![Figure 3: DNL at tt](img/dnl.png)
 
@@ -142,10 +185,25 @@ The loader goes through the kit's stock OpenROAD flow (ORFS, ihp-sg13g2) at a 10
 at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate. The inputs
 are budgeted 200 ns from the clock and the weight outputs 200 ns to the drivers.
 
-TABLE_LOADER
+| figure | value | source |
+|---|---|---|
+| self-checking bench: checks / failures (loader_bench) | 8045 / 0 | RTL in Icarus, fixed seeds |
+| outputs unknown after reset (loader_reset) | 0 | RTL in Icarus |
+| setup slack, slow corner (1.08 V, 125 C) / fast corner (1.32 V, -40 C) | 798.15 ns / 799.15 ns | routed loader, OpenROAD, 5 % derate |
+| hold slack, slow corner / fast corner | 0.354 ns / 0.114 ns | routed loader, OpenROAD, 5 % derate |
+| violations after detailed routing (loader_route) | 0 | routed loader, OpenROAD |
+| cells after synthesis | 38 (18 sg13g2_dfrbpq_1, 18 two-input multiplexers, 2 sg13g2_buf_16) | Yosys in the flow |
+| cells in the routed netlist, without fill and decap | 61 | routed loader |
+| design area / utilization | 1428 um2 / 41 % | routed loader |
+| product error with two weights loaded serially at 1 MHz (serial_mult_err) | 0.114 % FS at tt, 0.124 % FS at ff_cold (worst) | routed gate netlist as the kit's cell SPICE, extracted core |
 
 The gate netlist from the flow, as the kit's standard-cell SPICE on vdd_logic, drives the switch
 drivers in the whole-circuit bench `serial`, which loads two weights at 1 MHz at every corner.
+Figure 4 shows the output at tt: +178 is shifted in and copied at 10 us; the input steps to -1 V at
+11.1 us and back to +1 V at 19.1 us while -77 shifts in behind the held weight; -77 is copied at
+20 us, and the input steps to -1 V again at 20.5 us.
+
+![Figure 4: two serial loads at tt](img/serial_load.png)
 
 ## 7. Power-down and wake
 
@@ -158,9 +216,22 @@ Right after the enable edge both outputs move together before the common-mode lo
 common-mode excursion, the largest |(outp + outn)/2 - vcm| after the edge, is given below with the
 wake time.
 
-TABLE_WAKE
+| corner | wake, worse of w = +255 and 0 (ns) | wake at w = 0, each output to VCM (ns) | CM excursion (V) |
+|---|---|---|---|
+| tt | 74.6 | 62.7 | 0.525 |
+| ss_hot | 88.1 | 87.0 | 0.550 |
+| ss_cold | 84.9 | 81.9 | 0.605 |
+| ff_cold | 66.9 | 49.7 | 0.528 |
 
-![Figure 4: wake and weight update at tt](img/transients.png)
+Asleep, both supplies draw 0.140 uA on fast silicon at 85 C (sleep_current); awake at tt they draw
+7.00 mW (power), bench bias current excluded in both.
+
+Figure 5 shows the wake at tt and ss_hot at both weights, and Figure 6 a weight update from 0 to
++128 at every corner (bench step).
+
+![Figure 5: wake from sleep](img/wake.png)
+
+![Figure 6: weight update 0 to +128](img/weight_update.png)
 
 ## 8. Input resistance and source resistance
 
@@ -176,10 +247,43 @@ The core is drawn by layout/mul_core.py, a short KLayout script that places the 
 and N legs interleave bit by bit with the MSB at the centre, the termination and feedback legs sit
 in the same array, and the leg switches are placed in a row above it.
 
-TABLE_LAYOUT
+| figure | value | source |
+|---|---|---|
+| size | 378.2 x 177.1 um (66999 um2) | layout/mul_core.py |
+| DRC (kit deck) | no violation | signoff run signoff/mul_core.toml |
+| LVS against cells/mul_core.spice | 138 devices and 27 ports match | signoff run signoff/mul_core.toml |
+| leg spread: largest deviation of a leg's rppd + gate from the mean | 0.050 % at ss_hot (limit 0.2 %) | signoff run signoff/mul_core.toml, extracted |
+| LU.b: farthest N+ point in PWell from a substrate tie | 17.99 um (rule 20 um) | make rules |
+| smallest space beside a wide line, Metal1 / Metal2 / Metal3 / Metal4 / Metal5 / TopMetal2 | 0.330 / 0.320 / 0.240 / 0.240 / 1.000 / 11.6 um (rules 0.22 / 0.24 / 0.24 / 0.24 / 0.24 / 5.0 um) | make rules |
+| summing and dump bus resistance from each leg | sump 0.49 to 0.62 Ohm, sumn 0.43 to 0.56 Ohm, dump 0.33 to 0.40 Ohm (plan 0.5 Ohm) | make wires, typical metal |
+| effect of the wire resistance on the code sweep | 0.052 % FS at tt, 0.047 % FS at ss_hot (limit 0.1 % FS) | bench wires, extracted core with the wires added |
 
-![Figure 5: mul_core layout](img/mul_core_layout.png)
+![Figure 7: mul_core layout](img/mul_core_layout.png)
 
 ## 10. Not run and pending
 
-TEXT_PENDING
+The sign-off run does not simulate the following, and the figures above say so where they stand:
+
+- Mismatch runs only in the code sweep (30 fixed-seed samples at tt, row dnl). THD, settling, wake,
+  start-up and noise are nominal runs at each corner. The 511-weight linearity over the 30 samples
+  and the op-amp's offset spread come from the model and its block decks (`make model-records`),
+  not from a transistor code sweep of every sample at every corner.
+- The corner crossings of the operating ranges (slow MOS at 3.63 V, fast MOS at 85 C and 2.97 V,
+  passives against transistors) are run once outside CI (`make crossings`, doc/crossings.md).
+- The op-amp, drivers and bias are simulated as their SPICE netlists; only mul_core is drawn. The
+  extraction is capacitance only; the wires' resistance is computed from the drawn geometry and put
+  in by the wires bench at tt and ss_hot.
+- The loader's timing is the flow's static timing at the kit's two Liberty corners. Its gate
+  netlist is simulated at transistor level only in the serial bench, which loads two weights per
+  corner with first-order integration (doc/notes/serial-operating-point.md).
+- Noise figures are from .noise; the model's noise estimate reads 2 to 3 % below it.
+
+The rows below stay open in `signoff/pending`, which CI prints:
+
+| key | figure | aim | reason |
+|---|---|---|---|
+| noise-stretch | 133.4 uVrms at ss_hot (stretch row noise) | 120 uVrms | the op-amp's input noise density is 5.6 nV/rtHz at tt against the plan's 4 nV/rtHz |
+| msb-carry-dnl | -0.507 LSB nominal at ss_hot, -0.797 LSB at ss MOS with low-R passives | -0.5 LSB (the dnl row is held at tt, where it is met) | the series arms carry no gate and do not track the legs |
+| bus-budget | 0.49 to 0.62 Ohm on sump from each leg | 0.5 Ohm (the plan's) | each gate's own bus and drain stripes; the effect on the code sweep is 0.052 % FS, inside its own row |
+| csum-budget | about 4.8 pF on the summing node | 4.0 pF (the plan's) | the ladder's switches and wiring; bandwidth and phase margin still hold at every corner |
+| ci-time | CI_TIME_FIGURE | 2400 single-core s | the serial bench integrates with first order, about 700 to 850 single-core s a corner |
