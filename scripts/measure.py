@@ -56,8 +56,8 @@ def weight_bits(w):
     return int(w < 0), [(m >> k) & 1 for k in range(7, -1, -1)]
 
 
-def dnl(y):
-    """(smallest DNL in LSB of the end-point slope, the weight at the lower end of that step)."""
+def dnl_steps(y):
+    """Each step of a 511-point transfer (w = -255..255) in LSB of its end-point slope, less 1."""
     y = np.asarray(y, dtype=float)
     if len(y) != 511:
         raise MeasureError(f"a transfer needs 511 points (w = -255..255), not {len(y)}")
@@ -66,7 +66,12 @@ def dnl(y):
         raise MeasureError("the transfer has no end-point slope")
     # A falling transfer (vin = -1 V) has negative steps and a negative slope, so its ratios are
     # positive too.
-    steps = np.diff(y) / slope - 1
+    return np.diff(y) / slope - 1
+
+
+def dnl(y):
+    """(smallest DNL in LSB of the end-point slope, the weight at the lower end of that step)."""
+    steps = dnl_steps(y)
     k = int(np.argmin(steps))
     return float(steps[k]), k - 255
 

@@ -142,14 +142,11 @@ def read_curve(path):
 
 
 def dnl_steps(y):
-    """Each step of a 511-point transfer in LSB of its end-point slope, less 1 (as measure.dnl)."""
-    y = np.asarray(y, dtype=float)
-    if len(y) != 511:
-        raise PlotError(f"a transfer needs 511 points, not {len(y)}")
-    slope = (y[-1] - y[0]) / 510
-    if slope == 0:
-        raise PlotError("the transfer has no end-point slope")
-    return np.diff(y) / slope - 1
+    """Each step of a 511-point transfer in LSB of its end-point slope, less 1 (measure.dnl_steps)."""
+    try:
+        return measure.dnl_steps(y)
+    except measure.MeasureError as error:
+        raise PlotError(str(error)) from None
 
 
 def worse_steps(curve):

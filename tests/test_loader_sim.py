@@ -2,6 +2,7 @@
 # test_loader_sim.py  tests of the weight loader benches
 # ==================================================================================================
 import os
+import shutil
 import subprocess
 import sys
 
@@ -13,11 +14,22 @@ from loader_sim import LoaderSimError  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "loader_sim.py")
+RTL = os.path.join(os.path.dirname(__file__), "..", "rtl", "mul_loader.sv")
 
 
 def case(name):
     with open(os.path.join(CASES, name)) as handle:
         return handle.read()
+
+
+def planted(tmp_path, name):
+    """A copy of the loader with the deliberate test bug tests/cases/loader_NAME.patch applied."""
+    folder = tmp_path / "planted"
+    (folder / "rtl").mkdir(parents=True)
+    shutil.copy(RTL, folder / "rtl" / "mul_loader.sv")
+    subprocess.run(["patch", "-p1", "-s", "-d", str(folder), "-i",
+                    os.path.join(CASES, f"loader_{name}.patch")], check=True)
+    return str(folder / "rtl" / "mul_loader.sv")
 
 
 def run(tmp_path, *args, env=None):
@@ -108,27 +120,27 @@ def test_gates_without_the_kit_fail(tmp_path):
 
 
 def test_holding_register_without_reset_gives_unknown_outputs(tmp_path):
-    code, figures, stderr = run(tmp_path, "--design", os.path.join(CASES, "loader_no_hold_reset.sv"))
+    code, figures, stderr = run(tmp_path, "--design", planted(tmp_path, "no_hold_reset"))
     assert code == 0, stderr
     assert figures["unknown_outputs"] > 0 and figures["failures"] > 0
 
 
 def test_load_on_the_falling_edge_fails(tmp_path):
-    code, figures, stderr = run(tmp_path, "--design", os.path.join(CASES, "loader_falling_edge.sv"))
+    code, figures, stderr = run(tmp_path, "--design", planted(tmp_path, "falling_edge"))
     assert code == 0, stderr
     assert figures["failures"] > 0 and figures["unknown_outputs"] == 0
     assert "away from a rising edge" in (tmp_path / "tb_mul_loader.log").read_text()
 
 
 def test_holding_register_that_ignores_ld_fails(tmp_path):
-    code, figures, stderr = run(tmp_path, "--design", os.path.join(CASES, "loader_transparent.sv"))
+    code, figures, stderr = run(tmp_path, "--design", planted(tmp_path, "transparent"))
     assert code == 0, stderr
     assert figures["failures"] > 0
     assert "at an edge with ld low" in (tmp_path / "tb_mul_loader.log").read_text()
 
 
 def test_compile_error_fails(tmp_path):
-    code, figures, stderr = run(tmp_path, "--design", os.path.join(CASES, "loader_broken.sv"))
+    code, figures, stderr = run(tmp_path, "--design", planted(tmp_path, "broken"))
     assert code != 0 and not figures
     assert "iverilog exited" in stderr
 
