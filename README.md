@@ -159,8 +159,8 @@ uses and stops with a message when a tool that no registry gives is missing. Two
 tools: Icarus stops on the `ifnone` edge paths of the kit's sg13g2_stdcell.v, so `loader_sim`
 simulates a copy without them (every delay there is zero, so nothing else changes); and the flow's
 own scripts need PyYAML, which build/venv lacks, so `make loader` runs the flow without the venv. On a clean clone CI
-takes 1372 s (23 minutes) on 8 cores, and the benches add up to 5031 single-core seconds, more
-than half of them in the serial bench (signoff/pending, row ci-time): about 42 minutes of benches
+takes 1400 s (23 minutes) on 8 cores, and the benches add up to 5284 single-core seconds, more
+than half of them in the serial bench (signoff/pending, row ci-time): about 44 minutes of benches
 alone on a 2-core machine, an estimate, since no 2-core run of this version was made.
 
 ## Files

@@ -286,4 +286,4 @@ The rows below stay open in `signoff/pending`, which CI prints:
 | msb-carry-dnl | -0.507 LSB nominal at ss_hot, -0.797 LSB at ss MOS with low-R passives | -0.5 LSB (the dnl row is held at tt, where it is met) | the series arms carry no gate and do not track the legs |
 | bus-budget | 0.49 to 0.62 Ohm on sump from each leg | 0.5 Ohm (the plan's) | each gate's own bus and drain stripes; the effect on the code sweep is 0.052 % FS, inside its own row |
 | csum-budget | about 4.8 pF on the summing node | 4.0 pF (the plan's) | the ladder's switches and wiring; bandwidth and phase margin still hold at every corner |
-| ci-time | 5031 single-core s of benches; CI 1372 s on 8 cores (.ci/run on a clean clone) | 2400 single-core s (the plan: CI within 30 min on 8 cores, met) | the serial bench integrates with first order, about 700 to 900 single-core s a corner |
+| ci-time | 5284 single-core s of benches; CI 1400 s on 8 cores (.ci/run on a clean clone) | 2400 single-core s (the plan: CI within 30 min on 8 cores, met) | the serial bench integrates with first order, about 700 to 900 single-core s a corner |
