@@ -9,7 +9,9 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-export PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
+# PYTHON_EXE must name a Python with the klayout module; the layout targets stop without it
+export PYTHON_EXE
+KLAYOUT_PY = $(or $(PYTHON_EXE),$(error PYTHON_EXE is not set: name a Python with the klayout module))
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS := build/gds/mul_core.gds
 PEX := build/pex/mul_core.spice
@@ -17,8 +19,8 @@ WIRES := build/wires/mul_core_wires.txt
 
 .PHONY: all venv run test pytest signoff pending clean
 
-# everything built from source
-all: venv layout loader
+# everything built from source that the benches simulate
+all: venv layout pex $(WIRES) loader
 
 # Python environment
 venv: $(VENV)/.done
@@ -28,8 +30,8 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# product and code-error curve at typical
-run: venv
+# product and code-error curve at typical, on the extracted core
+run: venv pex
 	signoff sim signoff/multiplier.toml func --corner tt --out build/run/func
 	signoff sim signoff/multiplier.toml codes --corner tt --samples 0 --out build/run/codes
 	cp build/run/codes/spec/codes/tt/codes_curve.csv build/codes_curve_tt.csv
@@ -40,7 +42,7 @@ run: venv
 pytest: venv
 	python3 -m pytest -q tests
 
-signoff: venv layout pex $(WIRES) loader
+signoff: all
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; start=$$(date +%s); \
 	  signoff run $$config; \
@@ -54,7 +56,7 @@ pending:
 # layout rules of the project
 .PHONY: rules
 rules: $(GDS)
-	$(PYTHON_EXE) scripts/layout_rules.py $(GDS)
+	$(KLAYOUT_PY) scripts/layout_rules.py $(GDS)
 
 # wire resistance from the drawn core: build/wires is checked against the committed file
 .PHONY: wires
@@ -63,7 +65,7 @@ wires: $(WIRES)
 
 $(WIRES): venv $(GDS) scripts/wire_res.py
 	@mkdir -p $(dir $@)
-	$(PYTHON_EXE) scripts/wire_res.py $(GDS) $@
+	$(KLAYOUT_PY) scripts/wire_res.py $(GDS) $@
 
 # layout, extraction and plot
 .PHONY: layout layout-plot pex
@@ -78,10 +80,10 @@ $(PEX): $(GDS) cells/mul_core.spice signoff/mul_core.toml scripts/merge_fingers.
 	python3 scripts/merge_fingers.py build/extracted/mul_core.spice $@
 
 $(GDS): layout/mul_core.py
-	$(PYTHON_EXE) layout/mul_core.py $@
+	$(KLAYOUT_PY) layout/mul_core.py $@
 
 layout-plot: $(GDS)
-	$(PYTHON_EXE) scripts/plot_layout.py $(GDS) doc/img/mul_core_layout.png
+	$(KLAYOUT_PY) scripts/plot_layout.py $(GDS) doc/img/mul_core_layout.png
 
 # test target of CI
 test: pytest rules signoff pending
