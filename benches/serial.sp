@@ -1,6 +1,6 @@
 * serial: two weights loaded through the serial loader's gate netlist at 1 MHz
 * ----------------------------------------------------------------------------------------------
-* serial.sp: product after each serial load, and held while the next word shifts in
+* serial.sp: product after each serial load, held while shifting
 * ----------------------------------------------------------------------------------------------
 .include ../cells/mul_top.spice
 .include ../build/loader/mul_loader.spice

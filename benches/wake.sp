@@ -1,6 +1,6 @@
 * wake: power-down, then the enable rises; weights +255 and 0 at +1 V DC input
 * ----------------------------------------------------------------------------------------------
-* wake.sp: wake time, output common mode at wake, active and sleep power
+* wake.sp: wake time, wake common mode, active and sleep power
 * ----------------------------------------------------------------------------------------------
 .include ../cells/mul_top.spice
 .include inc/bench_io.inc

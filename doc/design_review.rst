@@ -1,12 +1,12 @@
 Design review of the weight multiplier
 ======================================
 
-The plan of record was reviewed before any circuit was built (R1 to R9). A second round read the
-plan for cases that a check could pass wrongly (cases 1 to 3), and a third read the work orders for
-the drawn core, the model and the loader (R10 to R14). The corner crossings run before the core was
-drawn added their own findings (X1 to X4). The findings are given in full in the document Design review of the
-plan. Each one is listed below with its severity, the fix or the reason there is
-none, and the test or run that covers it.
+The architecture was reviewed before any circuit was built (R1 to R9). A second round looked for
+cases that a check could pass wrongly (cases 1 to 3), and a third read the tasks for the drawn
+core, the model and the loader (R10 to R14). The corner crossings run before the core was drawn
+added their own findings (X1 to X6). A fourth round read the netlists, benches, layout, model,
+loader and documents of the built multiplier (R15 to R22 and R25). Each finding is listed below
+with its severity, the fix or the reason there is none, and the test or run that covers it.
 
 Severity is high where the case breaks a locked row or makes a check pass wrongly, medium where it
 costs margin or CI time, and low where it affects only the record. Figures named in the table come
@@ -31,7 +31,8 @@ The table holds every finding, in the order in which it was raised.
        so the dnl row fails in some of the 30 samples with a small input pair.
      - high
      - sigma(Vos) held under 0.8 mV by a large input pair drawn as four units a side, degenerated
-       loads and long bleeds (0.57 mV over 40 seeds, the op-amp's design decks).
+       loads and long bleeds (0.62 mV over the 30 samples, the model's op-amp deck,
+       ``make model-records``).
      - ``codes`` with 30 mismatch samples at tt, worst step and its place printed.
    * - R2
      - A feedback TG at the output sits at VCM +-0.5 V and does not track the legs, giving
@@ -125,7 +126,7 @@ The table holds every finding, in the order in which it was raised.
    * - R12
      - A P and an N leg swapped in the interleave keep every connection and move no figure.
      - low
-     - The layout fault is a connectivity slip instead: leg 5's dump-side nmos gate on b5.
+     - The layout fault is a connectivity slip instead (R21).
      - ``[[fault]]`` of ``signoff/mul_core.toml``, caught by LVS.
    * - R13
      - A wire-resistance row on absolute DNL fails at ss_hot with no wire at all, and
@@ -166,8 +167,8 @@ The table holds every finding, in the order in which it was raised.
      - The first drawn core passed DRC and LVS with tens of Ohm of wiring in the ladder.
      - high
      - The wiring was redrawn twice, on TopMetal1 tracks and stacked straps, and its resistance is
-       computed and simulated (case 2). The buses are still up to 0.88 Ohm against the plan's
-       0.5 Ohm (pending, bus-budget).
+       computed and simulated (case 2). The buses are still up to 0.88 Ohm against the project's
+       aim of 0.5 Ohm (pending, bus-budget).
      - ``wires`` bench; the core's layout note.
    * - X5
      - With the loader's gate netlist in the circuit, the operating point awake at weight 0 failed
@@ -185,6 +186,73 @@ The table holds every finding, in the order in which it was raised.
      - None in the circuit. The datasheet gives the code error over the 30 samples (model
        records) beside the nominal corners, where the row is held.
      - ``make model-records``; the datasheet's mismatch section.
+   * - R15
+     - The feedback legs sat at the left end of the resistor row (centroids 88.6 and 119.6 um
+       against the ladders' bit-weighted 256.3 and 258.4 um), and the MSB pair 31 to 41 um off
+       the row's centre. A linear rppd gradient of 1 %/mm then moves the code error by
+       0.155 % FS (ideal-ladder calculation).
+     - medium
+     - @R15FIX@
+     - Command bench ``gradient`` (the model with every rppd scaled by its drawn position), own
+       row gradient_code_error at tt.
+   * - R16
+     - Only the series bodies had metal over them (about 100 um2 of Metal2 and of Metal3 each),
+       so R and 2R sat in different surroundings, a ratio shift that neither extraction nor the
+       leg-spread row sees.
+     - medium
+     - @R16FIX@
+     - ``make rules``: the metal area over each matched rppd body against its group, with
+       cases of known answer.
+   * - R17
+     - ``stab`` read the CM return ratio from the vcm sense line, which also drives the stage-2
+       cascode gates, so the CM margin read about 9 deg high (61.2 against 69.4 deg at tt,
+       schematic).
+     - high
+     - @R17FIX@
+     - ``stab`` at every corner, locked row stability_cm.
+   * - R18
+     - The loader's slack rows saw one corner each (setup slow, hold fast). A report with a slow
+       hold of -0.040 ns and a fast setup of -0.300 ns printed 12.5 and 0.08 ns and passed.
+     - high
+     - ``scripts/loader_flow.py`` prints the worse of both corners for each check, and each
+       corner apart.
+     - Rows loader_setup_slack and loader_hold_slack; tests with the worse corner in each order.
+   * - R19
+     - The model's core deck ran its AC with the forced nodes at VCM - 0.5 V, so the summing-node
+       capacitance at weight 255 read 2.92 pF against 3.26 pF at VCM (schematic, tt).
+     - medium
+     - @R19FIX@
+     - ``model`` bench at every corner, row model_agreement; a test of a log with a non-zero bias.
+   * - R20
+     - ``make run`` stopped on a clean clone (no extracted core), and ``make all`` did not build
+       what the benches simulate.
+     - medium
+     - ``run`` and ``all`` build the layout, the extracted core, the wires and the loader they
+       need, and ``.ci/run`` runs ``make run`` on its clean checkout ahead of ``make test``.
+     - Every CI run.
+   * - R21
+     - The planted LVS fault added a branch for one bit that the script never had, which is no
+       slip a designer makes.
+     - low
+     - @R21FIX@
+     - ``[[fault]]`` of ``signoff/mul_core.toml``, caught by LVS.
+   * - R22
+     - The response depends on the weight (extracted core, tt): the phase of
+       (outp - outn)/((w/256) vin) spans 4.2 deg at 5 MHz and 16.4 deg at 20 MHz over the
+       weights, and the gain at 20 MHz 0.83 to 0.99. A beamformer forms its nulls with these
+       weights.
+     - medium
+     - @R22FIX@
+     - Bench ``phase`` at every corner with own rows on the spreads; ``make phase-records`` for
+       all 510 weights.
+   * - R25
+     - The phase figure is undefined at w = 0, and every weight costs its own operating point
+       (about 200 to 550 s a corner for all of them).
+     - medium
+     - The spread is taken over w != 0 with the w = 0 feedthrough printed apart. CI runs about 40
+       weights a corner (+-1, the powers of two, +-127, +-128, +-255, +-85 and +-170), and the
+       recorded full sweep shows how close the subset comes.
+     - Bench ``phase``; ``make phase-records`` and its record.
 
 2. What was not run
 -------------------

@@ -93,15 +93,15 @@ def figures(work):
     reports = os.path.join(work, "reports", STAGE)
     logs = os.path.join(work, "logs", STAGE)
 
-    # setup at the slow corner, hold at the fast one: the final report's table of each corner
-    # (6_corner_slack.rpt), checked against the flow's worst over both (6_report.json)
+    # each check at both corners: the final report's table of each corner (6_corner_slack.rpt),
+    # checked against the flow's worst over both (6_report.json)
     slacks = corner_slacks(os.path.join(reports, "6_corner_slack.rpt"))
     check_worst(slacks, os.path.join(logs, "6_report.json"))
 
     # after detailed routing: 5_route_drc.rpt against 5_2_route.json
     violations = route_violations(os.path.join(reports, "5_route_drc.rpt"), os.path.join(logs, "5_2_route.json"))
 
-    return slacks[("slow", "setup")], slacks[("fast", "hold")], violations
+    return slacks, violations
 
 
 def main():
@@ -109,13 +109,14 @@ def main():
     parser.add_argument("--work", default=os.path.join(ROOT, "build", "loader"), help="the flow's WORK_HOME")
     args = parser.parse_args()
     try:
-        setup, hold, violations = figures(args.work)
+        slacks, violations = figures(args.work)
     except ReportError as error:
         sys.exit(f"loader_flow: {error}")
-    print(f"setup_slack_ns = {setup:.4f}")
-    print(f"hold_slack_ns = {hold:.4f}")
+    for check in CHECKS:
+        print(f"{check}_slack_ns = {min(slacks[(corner, check)] for corner in CORNERS):.4f}")
+        for corner in CORNERS:
+            print(f"{check}_slack_{corner}_ns = {slacks[(corner, check)]:.4f}")
     print(f"route_violations = {violations}")
-
 
 if __name__ == "__main__":
     main()

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==================================================================================================
-# merge_fingers.py  parallel MOS fingers of an extracted netlist as one device
+# merge_fingers.py  parallel MOS fingers merged into one device
 # ==================================================================================================
 import argparse
 import re

@@ -45,20 +45,31 @@ def run(work):
     return result.returncode, values, result.stderr
 
 
-def test_setup_at_slow_and_hold_at_fast(tmp_path):
+def test_worst_of_both_corners(tmp_path):
     code, values, _ = run(work_tree(tmp_path))
     assert code == 0
-    # slow setup 12.5 (fast 14.0); fast hold 0.08 (slow 0.30)
-    assert values == {"setup_slack_ns": 12.5, "hold_slack_ns": 0.08, "route_violations": 0}
+    # setup: slow 12.5, fast 14.0; hold: slow 0.30, fast 0.08
+    assert values == {"setup_slack_ns": 12.5, "setup_slack_slow_ns": 12.5, "setup_slack_fast_ns": 14.0,
+                      "hold_slack_ns": 0.08, "hold_slack_slow_ns": 0.30, "hold_slack_fast_ns": 0.08,
+                      "route_violations": 0}
 
 
 def test_negative_setup_and_corners_in_the_other_order(tmp_path):
     work = work_tree(tmp_path, slack="slack_negative", report="report_negative")
     code, values, _ = run(work)
     assert code == 0
-    # slow setup -0.75 (fast 2.1); fast hold 0.15, although slow hold 0.02 is the worse
+    # setup: slow -0.75, fast 2.1; hold: fast 0.15, slow 0.02, the worse
     assert values["setup_slack_ns"] == -0.75
-    assert values["hold_slack_ns"] == 0.15
+    assert values["hold_slack_ns"] == 0.02
+
+
+def test_slow_hold_and_fast_setup_count(tmp_path):
+    work = work_tree(tmp_path, slack="slack_other_corners", report="report_other_corners")
+    code, values, _ = run(work)
+    assert code == 0
+    # setup: slow 12.5, fast -0.300; hold: slow -0.040, fast 0.08
+    assert values["setup_slack_ns"] == -0.3
+    assert values["hold_slack_ns"] == -0.04
 
 
 def test_route_violations_counted(tmp_path):

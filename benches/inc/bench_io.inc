@@ -1,9 +1,7 @@
 * ----------------------------------------------------------------------------------------------
 * bench_io.inc: common bench conditions
 * ----------------------------------------------------------------------------------------------
-* The including deck gives the sources Vdd (vdd_s), Vdl (vdl_s), the inputs on inp_s and inn_s
-* about vcm_s, and the weight and enable requests on nodes code and enq. cm_ac puts AC on the
-* VCM sense line, for the common-mode loop only.
+* AC on the VCM sense line, off unless a deck asks
 .param cm_ac=0
 
 * supplies through 0.5 Ohm of wiring

@@ -1,10 +1,9 @@
 * ----------------------------------------------------------------------------------------------
 * drv_guess.inc: operating-point guesses of the drivers
 * ----------------------------------------------------------------------------------------------
-* The deck sets w0 (signed weight) and en0 (1 awake) of its first operating point. A from-scratch
-* point starts every latch half-way, and gmin and source stepping then failed at some corners
-* (doc/notes/codes-dc-sweep-convergence.md). Not for .dc sweeps: ngspice applies a nodeset at
-* every point. For in = 1 a driver has inb low, y low, z high, and out = z, outb = y.
+* A from-scratch point starts every latch half-way, and gmin and source stepping then failed at
+* some corners. Not for .dc sweeps, because ngspice applies a nodeset at every point.
+* bits of the first point's weight w0
 .param g_s = {w0 < 0 ? 1 : 0}
 .param g_0 = {floor(abs(w0)/1) - 2*floor(abs(w0)/2)}
 .param g_1 = {floor(abs(w0)/2) - 2*floor(abs(w0)/4)}

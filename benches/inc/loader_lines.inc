@@ -1,8 +1,7 @@
 * ----------------------------------------------------------------------------------------------
 * loader_lines.inc: loader and enable lines through kit buffers
 * ----------------------------------------------------------------------------------------------
-* The including deck gives the logic-level requests (0 or 1) on nodes clkq, sdiq, ldq, rstq and
-* enq. Each line reaches the chip through 1 kOhm and 0.2 pF and a sg13g2_buf_2 on vdd_logic, and the
+* Each line reaches the chip through 1 kOhm and 0.2 pF and a sg13g2_buf_2 on vdd_logic, and the
 * loader's gate netlist drives the weight drivers directly, as it does on the chip.
 Bd_clk d_clk 0 V = v(vdl_s) * v(clkq)
 Bd_sdi d_sdi 0 V = v(vdl_s) * v(sdiq)

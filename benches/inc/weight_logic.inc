@@ -1,10 +1,10 @@
 * ----------------------------------------------------------------------------------------------
 * weight_logic.inc: weight and enable lines through kit buffers
 * ----------------------------------------------------------------------------------------------
-* The signed weight is the voltage of node code, decoded into s and m7..m0 at the logic supply
-* level. Each line reaches the multiplier through 1 kOhm and 0.2 pF and a sg13g2_buf_2. The code
-* -0.5 stands for negative zero (s = 1, m = 0), which the code sweep passes through so that the
-* sign and the magnitude never switch at the same point.
+* Each line reaches the multiplier through 1 kOhm and 0.2 pF and a sg13g2_buf_2. The code -0.5
+* stands for negative zero (s = 1, m = 0), which the code sweep passes through so that the sign
+* and the magnitude never switch at the same point.
+* weight on node code, decoded at the logic level
 Bd_s  d_s  0 V = v(vdl_s) * (v(code) < -0.25 ? 1 : 0)
 Bd_7  d_7  0 V = v(vdl_s) * (floor((abs(v(code))+0.25)/128) - 2*floor((abs(v(code))+0.25)/256))
 Bd_6  d_6  0 V = v(vdl_s) * (floor((abs(v(code))+0.25)/64)  - 2*floor((abs(v(code))+0.25)/128))
