@@ -19,7 +19,10 @@ xo4 d ibias vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 xo5 d ibias vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u m=1
 
 * power-down switch
-* 2u/0.45u: about 0.5 kOhm, 25 mV at 50 uA, and little gate coupling at the en3 edge
+* 2u/0.45u for little gate coupling at the en3 edge. Its gate is at vdd and body effect lifts
+* its Vt to about 0.94 V (tt), so it runs saturated as a source follower and drops 0.41 V at
+* 50 uA (tt), 0.46 V (ss_hot), 0.31 V (ss_cold) and 0.36 V (ff_cold). That leaves the mirror's
+* drains 1.56 V (ss_hot) or more above vss.
 xs  ibn en3 d vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=1
 
 .ends mul_bias

@@ -4,12 +4,13 @@
 * Polarity: sump, where outp's feedback leg lands, goes to the op-amp's vim and sumn to vip, so each
 * side is an inverting summer. At s = 0 the sign selector crosses (inn drives ladder P), which gives
 *   outp - outn = +(m/256) (inp - inn)
-* and at s = 1 it is straight and the product is negative. mul_top_split brings the op-amp outputs
-* (oap, oan) out apart from the feedback and the load so that the stability bench can probe
-* between them; mul_top joins them.
+* and at s = 1 it is straight and the product is negative. mul_top_split brings out both loops
+* apart, so that the stability bench can probe each: the op-amp outputs (oap, oan) apart from the
+* feedback and the load, and the CM sense divider's midpoint (vcms) apart from the CMFB pair's
+* gate (vcmg). mul_top joins each pair.
 
-.subckt mul_top_split inp inn outp outn oap oan vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0
-+ vdd vdd_logic vss
+.subckt mul_top_split inp inn outp outn oap oan vcms vcmg vcm dump ibias en s m7 m6 m5 m4 m3 m2
++ m1 m0 vdd vdd_logic vss
 * level-shifting drivers: 1.2 V logic in, 0/vdd complementary out
 xdrv_s  s  sgn sgnb vdd vdd_logic vss mul_drv
 xdrv_7  m7 b7  bb7  vdd vdd_logic vss mul_drv
@@ -26,7 +27,7 @@ xdrv_en en en3 en3b vdd vdd_logic vss mul_drv_en
 xcore inp inn sgn sgnb b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0
 + sump sumn outp outn dump vdd vss mul_core
 * summer: sumn -> vip, sump -> vim (R4); clamps its outputs to dump in sleep (R6)
-xota sumn sump oap oan vcm dump ibn en3 en3b vdd vss mul_ota
+xota sumn sump oap oan vcm vcms vcmg dump ibn en3 en3b vdd vss mul_ota
 * mirror bias from the bench's 10 uA, output branch cut in sleep (R8)
 xbias ibias ibn en3 en3b vdd vss mul_bias
 * Estimated wire loads between the blocks (metal 2 at about 0.1 fF/um plus vias):
@@ -61,6 +62,6 @@ cw_oan oan vss 10f
 .ends mul_top_split
 
 .subckt mul_top inp inn outp outn vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0 vdd vdd_logic vss
-xsplit inp inn outp outn outp outn vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0 vdd vdd_logic vss
-+ mul_top_split
+xsplit inp inn outp outn outp outn vcms vcms vcm dump ibias en s m7 m6 m5 m4 m3 m2 m1 m0 vdd
++ vdd_logic vss mul_top_split
 .ends mul_top

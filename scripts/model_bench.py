@@ -33,6 +33,7 @@ BASE = {"A": 0, "B": len(FORCED) + 1}   # base case of each gate state; node k i
 # Largest relative gap between an element read from either end. A gate far from its best level
 # (VCM + 0.5 V at ss_hot) reads 0.2% apart, since each end moves it by dv; the mean is taken.
 RECIPROCITY = 0.01
+AC_BIAS = 1e-6                 # V, largest offset from VCM of the core deck's AC analyses
 
 # element: (gate state, raised node, reading node); A is sgn = 1 with every leg on its summing
 # node, B is sgn = 0 with every leg on dump
@@ -124,6 +125,16 @@ def printed(log, names):
     if missing:
         raise MeasureError(f"the deck printed no {', '.join(missing)}")
     return found
+
+
+def core_capacitances(log):
+    """The core deck's summing-node capacitances and Cf. Its AC analyses must run with the forced
+    nodes at VCM, where the leg gates' capacitance is taken in use."""
+    figures = printed(log, ["ac_bias_v", "csum_w255_pf", "csum_w0_pf", "cf_pf"])
+    bias = figures.pop("ac_bias_v")
+    if abs(bias) > AC_BIAS:
+        raise MeasureError(f"the core deck's AC analyses ran {bias:+.6g} V from VCM, not at VCM")
+    return figures
 
 
 # --------------------------------------------------------------------------------------------------
@@ -219,7 +230,7 @@ def block_values(folder, header, netlist):
     forced_order(core)
     log = run_deck(folder, "model_core", block_deck(core, header, netlist))
     values.update(core_elements(measure.read_table(os.path.join(folder, "core_dc.dat"))))
-    values.update(printed(log, ["csum_w255_pf", "csum_w0_pf", "cf_pf"]))
+    values.update(core_capacitances(log))
 
     # the op-amp's load: each feedback leg and Cf into a replica of its summing node at w = 255
     ladder = model.Ladder(values)

@@ -255,6 +255,21 @@ def test_printed_refuses_a_garbled_log_or_a_missing_figure(log):
         model_bench.printed(log, ["a_open"])
 
 
+def test_core_capacitances_at_vcm():
+    with open(os.path.join(CASES, "model_core.log")) as handle:
+        found = model_bench.core_capacitances(handle.read())
+    assert found == {"csum_w255_pf": pytest.approx(3.88596), "csum_w0_pf": pytest.approx(0.848147),
+                     "cf_pf": pytest.approx(1.00146)}
+
+
+@pytest.mark.parametrize("case", ["model_core_bias_low.log", "model_core_no_bias.log"])
+def test_core_capacitances_refuse_an_ac_away_from_vcm_or_no_bias(case):
+    with open(os.path.join(CASES, case)) as handle:
+        log = handle.read()
+    with pytest.raises(MeasureError):
+        model_bench.core_capacitances(log)
+
+
 def test_bench_values_from_the_bench_include():
     assert model_bench.bench_values() == {"rs_ohm": 5, "r_dump_ohm": 1, "cl_pf": pytest.approx(2),
                                           "cl_side_pf": pytest.approx(0.2)}

@@ -5,7 +5,7 @@
 * at another (the cascode sources c5p/c5n sit at 0.75 V at tt and 0.58 V at ss_hot, where a tt
 * guess failed). Not for .dc sweeps.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xtop.xsplit.sump)={vdd/2} v(xtop.xsplit.sumn)={vdd/2}
-.nodeset v(xtop.xsplit.xota.vcms)={vdd/2}
+.nodeset v(xtop.vcms)={vdd/2}
 * stage 1 outputs and the Miller nodes at the drivers' Vgs; the CMFB mirror gates
 .nodeset v(xtop.xsplit.xota.x1p)=0.78 v(xtop.xsplit.xota.x1n)=0.78 v(xtop.xsplit.xota.zp)=0.78
 .nodeset v(xtop.xsplit.xota.zn)=0.78 v(xtop.xsplit.xota.ncm)=1.22 v(xtop.xsplit.xota.nd2)=1.22

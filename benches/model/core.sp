@@ -226,7 +226,12 @@ alter rh_lpt = 1e12
 alter rh_lnt = 1e12
 alter rh_fbp = 1e12
 alter rh_fbn = 1e12
+* level index 2 (VCM): the DC sweep leaves vli at 0, VCM - 0.5 V
+alter vli dc = 2
 alter vcase dc = 0
+op
+let ac_bias_v = v(lev)
+echo "ac_bias_v = $&ac_bias_v"
 ac lin 1 1meg 1meg
 let csum_w255_pf = imag(-i(vf_sump)) / (2*pi*1e6) * 1e12
 echo "csum_w255_pf = $&csum_w255_pf"

@@ -26,11 +26,11 @@ Vbs vbs 0 {vdd}
 Ib vbs ibias dc 10u
 Rib vbs ibias 10meg
 
-xota vip vim outp outn vcm dump ibn en3 en3b vdd 0 mul_ota
+xota vip vim outp outn vcm vcms vcms dump ibn en3 en3b vdd 0 mul_ota
 xbias ibias ibn en3 en3b vdd 0 mul_bias
 
 * operating-point guesses, as the whole-circuit benches give them
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(vip)={vdd/2} v(vim)={vdd/2} v(xota.vcms)={vdd/2}
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(vip)={vdd/2} v(vim)={vdd/2} v(vcms)={vdd/2}
 .nodeset v(xota.x1p)=0.78 v(xota.x1n)=0.78 v(xota.zp)=0.78 v(xota.zn)=0.78
 .nodeset v(xota.ncm)=1.22 v(xota.nd2)=1.22 v(xota.s3p)=0.17 v(xota.s3n)=0.17
 .nodeset v(xota.scd)=0.17 v(xota.scd2)=0.17
