@@ -42,6 +42,7 @@ LAYER = {
     'TopMetal1':   (126, 0),
     'TopVia2':     (133, 0),
     'TopMetal2':   (134, 0),
+    'TEXT':        (63, 0),
 }
 PIN = 25                           # text purpose of a port
 METALS = ['Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1', 'TopMetal2']
@@ -77,19 +78,30 @@ RISE, LAND = 2.0, 2.8              # rises to the switches and their landing con
 TRACK = {'xp': 6.0, 'xn': 6.0, 'np7': 3.0, 'nn7': 3.0, 'np6': 3.0, 'nn6': 3.0, 'np5': 3.0,
          'nn5': 3.0, 'np4': 3.0, 'nn4': 3.0, 'fbp': 3.0, 'fbn': 3.0, 'lpt': 3.0, 'lnt': 3.0}
 ORDER = ['xp', 'xn', 'np7', 'nn7', 'np6', 'nn6', 'np5', 'nn5', 'np4', 'nn4', 'np3', 'nn3', 'np2',
-         'nn2', 'np1', 'nn1', 'np0', 'nn0', 'outp', 'outn', 'fbp', 'fbn', 'lpt', 'lnt']
-ABOVE = {'lpt': 'fbp', 'fbn': 'np0', 'lnt': 'lpt'}
+         'nn2', 'np1', 'nn1', 'np0', 'nn0', 'outp', 'outn', 'lpt', 'fbp', 'fbn', 'lnt']
+ABOVE = {'fbp': 'lpt'}
 TM1_SPACE = 1.8
-FOOT = (33.4, 36.4)                # Metal1 to Metal5 above the heads, clear of the series bridges
+FOOT = (33.4, 36.4)                # Metal1 to Metal5 above the heads
 STRAP = 3.5                        # Metal2 to Metal5 from a foot up to its track
 RISE_LEG, RISE_SIGN = 2.8, 6.0
 
 # Resistor array: P and N legs interleave bit by bit (ABBA), MSB at the centre. Each pair of
 # slices sits under the switch column of its bit, the first slice drawn S A B, the second B A S.
-PAIRS = [('P0', 'N0'), ('N2', 'P2'), ('P4', 'N4'), ('N6', 'P6'),
-         ('P7', 'N7'), ('N5', 'P5'), ('P3', 'N3'), ('N1', 'P1')]
-TF_CELLS = [('Fp', 'A'), ('Fp', 'B'), ('Tp', 'A'), ('Tp', 'B'),
-            ('Tn', 'B'), ('Tn', 'A'), ('Fn', 'B'), ('Fn', 'A')]
+# The termination and feedback legs are split into their two segments, placed mirror-wise about
+# the MSB column at the ends of the row, so that their centroids are the ladders'. Six dummies
+# under the termination and feedback switches balance the row, because seven columns are left
+# beside the MSB. Cells are counted in resistor pitches from the left edge of that switch column.
+PAIRS = [('N3', 'P3'), ('P4', 'N4'), ('N5', 'P5'), ('P7', 'N7'),
+         ('N6', 'P6'), ('P2', 'N2'), ('N1', 'P1'), ('P0', 'N0')]
+TF_CELLS = {-2: ('Fn', 'B'), -1: ('Tn', 'B'), 0: ('Fp', 'B'), 1: ('Tp', 'B'),
+            56: ('Tp', 'A'), 57: ('Fp', 'A'), 58: ('Tn', 'A'), 59: ('Fn', 'A')}
+DUMMY_CELLS = [([-3], -0.585), ([2, 3, 4, 5, 6, 7], 14.925), ([60], 4.585)]   # cells, their line
+COLUMN_CELL = 8                    # first cell of the leg columns
+# Joints of the split legs: TopMetal1 tracks under the row, the feedback ones doubled on
+# TopMetal2. The termination joints lie between the two feedback ones, because side by side those
+# coupled 36 fF across the midpoints of the feedback legs.
+JOINT = {'jfp': 5.0, 'jpt': 2.4, 'jnt': 2.4, 'jfn': 5.0}
+Y_JOINT = -5.4                     # top of the first joint track
 
 # Offsets inside a switch column, from its nmos' left edge
 X_LEG_RISE = [2 * R_PITCH, 3 * R_PITCH]          # over the B segments of its two slices
@@ -314,20 +326,36 @@ x_tf = x_sign + SIGN_PITCH
 x_legs = [x_tf + TF_PITCH + TG_PITCH * j for j in range(len(PAIRS))]
 
 
-def rppd(x, length):
+def rppd(x, length, element):
+    """A body at x, named at its centre on TEXT after its element of the model, for the
+    gradient bench. No metal may cross the centre, because the wire script takes a TEXT text
+    on metal for the name of that net."""
     place(ONE, pcell('rppd', w=R_W, l='%.3fu' % length, b=0), x, 0.0)
+    top.shapes(ly.layer(*LAYER['TEXT'])).insert(db.DText(element, x + 2.0, length / 2))
     return length + 0.13                           # bottom of the top head's Metal1
 
 
-def dummy(x):
-    """Shorted dummy on the substrate, dropped by LVS."""
-    y2 = rppd(x, L_R) + 0.3
-    box(ONE, 'Metal1', x + 1.8, -4.0, x + 2.2, y2)
-    place(ONE, pcell('ptap1', w='1u', l='1u'), x + 1.5, -4.5)
+def dummies(xs, x_line):
+    """A run of dummies shorted to the substrate, dropped by LVS. Their heads are joined on
+    Metal1 to the gap line at x_line, so that no metal crosses a body."""
+    for x in xs:
+        rppd(x, L_R, 'dummy')
+    x1, x2 = min(min(xs) + 0.02, x_line - 0.425), max(max(xs) + 3.98, x_line + 0.425)
+    box(ONE, 'Metal1', x1, -0.43, x2, -0.13)
+    box(ONE, 'Metal1', x1, L_R + 0.13, x2, L_R + 0.43)
+    box(ONE, 'Metal1', xs[0] + 1.8, -4.0, xs[0] + 2.2, -0.13)
+    place(ONE, pcell('ptap1', w='1u', l='1u'), xs[0] + 1.5, -4.5)
+
+
+def gap_line(x_left):
+    """The line of Metal1 to Metal5 in the gap right of a body at x_left, 0.16 um from both
+    bodies and 0.18 um from their heads."""
+    return x_left + 4.16, x_left + 5.01
 
 
 def jumper(x_a, x_b):
     box(ONE, 'Metal1', min(x_a, x_b) + 0.02, -0.43, max(x_a, x_b) + 3.98, -0.13)
+    jumper_gaps.add(round(gap_line(min(x_a, x_b))[0], 3))
 
 
 def bit_slice(x, cell, reverse):
@@ -338,20 +366,28 @@ def bit_slice(x, cell, reverse):
     x_a, x_b = x_s + step, x_s + 2 * step
     node = 'n%s%d' % (side, bit)
 
-    # series segment: upper end on the track of the bit above, lower end over its body to the leg
-    y_head = rppd(x_s, L_R_SEL if bit == 7 else L_R)
+    # series segment: upper end on the track of the bit above, lower end to the leg's head
+    y_head = rppd(x_s, L_R_SEL if bit == 7 else L_R, 'arm_%s%d' % (side, bit))
     stub(('x' + side) if bit == 7 else 'n%s%d' % (side, bit + 1), x_s + 2.0, y_head)
-    x_strip = x_s + 2.0
+
+    # The lower end climbs on Metal1 to Metal5 in the gap beside its body, never over a body, so
+    # that every matched body has the same (no) metal over it. The line keeps 0.18 um from the
+    # heads of other nets, takes its own head on Metal1 and joins the leg's foot.
+    gap = gap_line(x_s - R_PITCH if reverse else x_s)
+    series_gaps.add(round(gap[0], 3))
+    x_head = x_s + 0.02 if reverse else x_s + 3.98                   # its head's edge at the gap
     box(ONE, 'Metal1', x_s + 0.3, -4.0, x_s + 3.7, -0.13)
-    contact(db.DBox(x_s + 0.3, -4.0, x_s + 3.7, -0.2), 'Metal1', 'Metal3')
-    for layer in ('Metal2', 'Metal3'):
-        box(ONE, layer, x_strip - 1.7, -4.0, x_strip + 1.7, 32.8)
-        box(ONE, layer, min(x_strip, x_a + 2.0) - 1.7, 31.2, max(x_strip, x_a + 2.0) + 1.75, 32.8)
-    contact(db.DBox(x_a + 0.25, 31.2, x_a + 3.75, 32.8), 'Metal1', 'Metal3')
+    contact(db.DBox(x_s + 0.3, -4.0, x_s + 3.7, -0.2), 'Metal1', 'Metal5')
+    contact(db.DBox(gap[0], -4.0, gap[1], FOOT[1]), 'Metal1', 'Metal5')
+    box(ONE, 'Metal1', min(gap[0], x_head - 0.2), -0.43, max(gap[1], x_head + 0.2), -0.13)
+    for layer in METALS[:5]:
+        box(ONE, layer, min(gap[0], x_a + 2.0), FOOT[0], max(gap[1], x_a + 2.0), FOOT[1])
+    for layer in METALS[1:5]:
+        box(ONE, layer, min(x_s + 0.3, gap[0]), -4.0, max(x_s + 3.7, gap[1]), -0.2)
 
     # leg: node at A's top, joint at the bottom, switch node at B's top
-    stub(node, x_a + 2.0, rppd(x_a, L_R))
-    heads['l%s%d' % (side, bit)] = (x_b + 2.0, rppd(x_b, L_R_RON))
+    stub(node, x_a + 2.0, rppd(x_a, L_R, 'leg_%s%d' % (side, bit)))
+    heads['l%s%d' % (side, bit)] = (x_b + 2.0, rppd(x_b, L_R_RON, 'leg_%s%d' % (side, bit)))
     jumper(x_a, x_b)
     name_net('j%s%d' % (side, bit), (x_a + x_b) / 2 + 2.0, -0.28)
 
@@ -366,27 +402,60 @@ def stub(net, x, y_head):
     stubs.setdefault(net, []).append((x, y_head))
 
 
+def cell_x(k):
+    return x_tf - 2.0 + R_PITCH * k
+
+
 # array
-dummy(x_tf - 2.0 - R_PITCH)
-x = x_tf - 2.0
-for k, (cell, part) in enumerate(TF_CELLS):
-    xk = x + R_PITCH * k
-    side = cell[1]
+joints = {}                        # joint net -> [x of each half]
+series_gaps = set()                # left edges of the gap lines that carry a series segment
+jumper_gaps = set()                # and of the gaps that a leg's jumper crosses
+for cells, x_line in DUMMY_CELLS:
+    dummies([cell_x(k) for k in cells], cell_x(cells[0]) + x_line)
+for k, (cell, part) in TF_CELLS.items():
+    xk = cell_x(k)
+    kind, side = cell[0], cell[1]
+    element = ('fb_' if kind == 'F' else 'term_') + side
     if part == 'A':
-        stub('n%s0' % side if cell[0] == 'T' else 'out' + side, xk + 2.0, rppd(xk, L_R))
+        stub('n%s0' % side if kind == 'T' else 'out' + side, xk + 2.0, rppd(xk, L_R, element))
     else:
-        stub(('fb' + side) if cell[0] == 'F' else 'l%st' % side, xk + 2.0, rppd(xk, L_R_RON))
-for k in range(0, len(TF_CELLS), 2):
-    jumper(x + R_PITCH * k, x + R_PITCH * (k + 1))
-    kind, side = TF_CELLS[k][0]
-    name_net('jf' + side if kind == 'F' else 'j%st' % side, x + R_PITCH * k + 4.585, -0.28)
+        stub(('fb' + side) if kind == 'F' else 'l%st' % side, xk + 2.0, rppd(xk, L_R_RON, element))
+        name_net('jf' + side if kind == 'F' else 'j%st' % side, xk + 2.0, -0.28)
+    joints.setdefault('jf' + side if kind == 'F' else 'j%st' % side, []).append(xk)
 for j, (first, second) in enumerate(PAIRS):
     x = x_legs[j] - 2.0
+    assert abs(x - cell_x(COLUMN_CELL + 6 * j)) < 1e-6
     bit_slice(x, first, False)
     bit_slice(x + 3 * R_PITCH, second, True)
-dummy(x_legs[-1] - 2.0 + 6 * R_PITCH)
 
-# feedback capacitors beside the feedback legs, under the sign selector
+# Every other gap of the row gets the same line, so that every body has the same line on both
+# sides. These lines sit on the substrate through a tie at their tops, because a line tied to a
+# leg's joint put about 30 fF on it and widened the phase spread over the weights by 0.9 deg at
+# 20 MHz. Where a leg's jumper crosses the gap the line starts just above it.
+for k in range(DUMMY_CELLS[0][0][0] - 1, DUMMY_CELLS[-1][0][-1] + 1):
+    gap = gap_line(cell_x(k))
+    if round(gap[0], 3) in series_gaps:
+        continue
+    y_low = 0.05 if round(gap[0], 3) in jumper_gaps else -4.0
+    contact(db.DBox(gap[0], y_low, gap[1], FOOT[1]), 'Metal1', 'Metal5')
+    place(ONE, pcell('ptap1', w='1u', l='1u'), (gap[0] + gap[1]) / 2 - 0.5, FOOT[1] - 1.0)
+
+# joints of the split legs: each lower head drops on Metal1 to Metal5 onto its TopMetal1 track
+y = Y_JOINT
+for net, width in JOINT.items():
+    xs = joints[net]
+    track = db.DBox(min(xs) + 0.3, y - width, max(xs) + 3.7, y)
+    if net.startswith('jf'):
+        contact(track, 'TopMetal1', 'TopMetal2', tight=True)
+    else:
+        box(ONE, 'TopMetal1', track.left, track.bottom, track.right, track.top)
+    for xk in xs:
+        box(ONE, 'Metal1', xk + 0.3, y - width, xk + 3.7, -0.13)
+        contact(db.DBox(xk + 0.3, y - width, xk + 3.7, -0.2), 'Metal1', 'Metal5')
+        contact(db.DBox(xk + 0.3, y - width, xk + 3.7, y), 'Metal5', 'TopMetal1', tight=True)
+    y -= width + 2.2                               # TM2.b, 2 um
+
+# feedback capacitors under the sign selector
 cmim = pcell('cmim', w='25.8u', l='25.8u')
 x_cf = {'n': 2.6, 'p': 33.6}
 for x in x_cf.values():

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ==================================================================================================
-# layout_rules.py  LU.b and wide-line spacing of a drawn cell
+# layout_rules.py  LU.b, wide-line spacing and resistor surroundings of a cell
 # ==================================================================================================
 import argparse
 import math
+import statistics
 import sys
 
 import klayout.db as db
@@ -18,11 +19,13 @@ LAYERS = {
     "NWell":       (31, 0),
     "PWell.block": (46, 21),
     "IND":         (27, 0),
+    "PolyRes":     (128, 0),
     "Metal1":      (8, 0),
     "Metal2":      (10, 0),
     "Metal3":      (30, 0),
     "Metal4":      (50, 0),
     "Metal5":      (67, 0),
+    "TopMetal1":   (126, 0),
     "TopMetal2":   (134, 0),
 }
 
@@ -47,6 +50,23 @@ WIDE_RULES = [
 ]
 SEARCH = 10         # spaces are reported up to this many times the rule's space
 CIRCLE_POINTS = 256
+
+# --------------------------------------------------------------------------------------------------
+# Resistor surroundings: metal over each rppd body (PolyRes) and in the bands along its two long
+# sides, against the bodies of its own width
+# --------------------------------------------------------------------------------------------------
+# name      layer
+COVER_LAYERS = [
+    ("m1",    "Metal1"),
+    ("m2",    "Metal2"),
+    ("m3",    "Metal3"),
+    ("m4",    "Metal4"),
+    ("m5",    "Metal5"),
+    ("tm1",   "TopMetal1"),
+    ("tm2",   "TopMetal2"),
+]
+COVER_LIMIT = 1.0   # % of the body's (or the bands') area, off its group's median
+BESIDE = 0.5        # um, width of each band
 
 
 class RulesError(Exception):
@@ -163,6 +183,54 @@ def wide_space(layers, layer, width, run, space, dbu):
     return min(distances) * dbu, markers.merged().count()
 
 
+def bodies_by_width(layers, dbu):
+    """Each rectangular body, grouped by its width (the shorter side) to the database unit."""
+    groups = {}
+    for polygon in layers["PolyRes"].merged().each():
+        box = polygon.bbox()
+        if not polygon.is_box():
+            raise RulesError(f"rppd body at {box.center().x * dbu:.3f}, {box.center().y * dbu:.3f} "
+                             "is not a rectangle")
+        groups.setdefault(min(box.width(), box.height()), []).append(polygon)
+    return groups
+
+
+def bands(box, dbu):
+    """The two bands along the long sides of a body."""
+    d = round(BESIDE / dbu)
+    if box.height() >= box.width():
+        return db.Region([db.Box(box.left - d, box.bottom, box.left, box.top),
+                          db.Box(box.right, box.bottom, box.right + d, box.top)])
+    return db.Region([db.Box(box.left, box.bottom - d, box.right, box.bottom),
+                      db.Box(box.left, box.top, box.right, box.top + d)])
+
+
+def cover(layers, dbu, beside=False):
+    """Per metal layer, the largest spread (% of the area) of the metal over the bodies of one
+    group, or in the bands beside them, and the bodies whose share on some layer lies more than
+    the limit off their group's median. Returns ({name: spread or None}, [(x, y, layer, %,
+    median %)])."""
+    groups = bodies_by_width(layers, dbu)
+    if not groups:
+        return {name: None for name, _ in COVER_LAYERS}, []
+    spreads, off = {}, []
+    for name, layer in COVER_LAYERS:
+        metal = layers[layer].merged()
+        spreads[name] = 0.0
+        for group in groups.values():
+            shares = []
+            for polygon in group:
+                body = bands(polygon.bbox(), dbu) if beside else db.Region(polygon)
+                shares.append(100.0 * (body & metal).area() / body.area())
+            middle = statistics.median(shares)
+            spreads[name] = max(spreads[name], max(shares) - min(shares))
+            for polygon, share in zip(group, shares):
+                if abs(share - middle) > COVER_LIMIT:
+                    centre = polygon.bbox().center()
+                    off.append((centre.x * dbu, centre.y * dbu, layer, share, middle))
+    return spreads, off
+
+
 # --------------------------------------------------------------------------------------------------
 # Report
 # --------------------------------------------------------------------------------------------------
@@ -176,16 +244,18 @@ def shown(value, reach=None):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="LU.b and wide-line spacing of a drawn cell")
+    parser = argparse.ArgumentParser(description="LU.b, wide-line spacing and resistor cover of a cell")
     parser.add_argument("gds")
     parser.add_argument("--cell")
     args = parser.parse_args(argv)
     try:
         layout, cell = read_cell(args.gds, args.cell)
+        layers = regions(layout, cell)
+        spreads, off = cover(layers, layout.dbu)
+        beside, off_beside = cover(layers, layout.dbu, beside=True)
     except RulesError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
         return 2
-    layers = regions(layout, cell)
     dbu = layout.dbu
 
     worst, count = latchup(layers, dbu)
@@ -195,6 +265,17 @@ def main(argv):
         value, count = wide_space(layers, layer, width, run, space, dbu)
         print(f"{name}_space_um = {shown(value, SEARCH * space)}")
         counts.append((name, count))
+
+    for name, _ in COVER_LAYERS:
+        print(f"cover_{name}_spread_pct = {shown(spreads[name])}")
+    for name, _ in COVER_LAYERS:
+        print(f"beside_{name}_spread_pct = {shown(beside[name])}")
+    for where, found in (("over it", off), ("beside it", off_beside)):
+        for x, y, layer, share, middle in found:
+            print(f"layout_rules: rppd body at {x:.3f}, {y:.3f} has {share:.1f} % {layer} {where}, "
+                  f"its group {middle:.1f} %", file=sys.stderr)
+    counts.append(("cover", len({(x, y) for x, y, *_ in off})))
+    counts.append(("beside", len({(x, y) for x, y, *_ in off_beside})))
 
     for name, count in counts:
         print(f"{name}_violations = {count}")

@@ -58,11 +58,16 @@ def check(python_exe, lines, folder, name):
     wanted = expectations(lines)
     code, figures, done = run_rules(python_exe, write_gds(lines, folder, name))
     assert code == int(wanted.pop("exit")), done.stdout + done.stderr
+    if code == 2:
+        # a layout that can't be measured prints no figures, so it never reads as a pass
+        assert figures == {}, done.stdout
+        assert "layout_rules:" in done.stderr
+        return
     assert "violations" in figures, done.stdout + done.stderr
 
     # every figure not named in the case must say that its rule found nothing
     for figure, value in figures.items():
-        if figure.endswith("_um"):
+        if figure.endswith(("_um", "_pct")):
             expected = wanted.get(figure, "none")
             if expected in ("none", "inf") or expected.startswith("above"):
                 assert value == expected, figure
@@ -102,7 +107,7 @@ def test_case(python_exe, tmp_path, path):
     check(python_exe, read_case(path), tmp_path, "case")
 
 
-@pytest.mark.parametrize("case", ["rules_lub_two", "rules_m1_two"])
+@pytest.mark.parametrize("case", ["rules_lub_two", "rules_m1_two", "rules_cover_two", "rules_beside_fail"])
 def test_worst_is_found_with_the_shapes_in_reverse_order(python_exe, tmp_path, case):
     lines = read_case(os.path.join(HERE, "cases", case + ".txt"))
     shapes = [line for line in lines if line.strip() and not line.startswith("#")]

@@ -131,3 +131,93 @@ left is the rails' own area and the contact stacks on the buses (about 0.23 fF f
 contact). The bus figures are now set near the gates themselves: at the port column the sump bus
 reads 0.49 Ohm with almost no rail run, so a lower figure needs the bus and its
 finger straps inside each gate rather than more rail.
+
+**Seen: the feedback legs sat off the ladders' centroid, and only the series bodies had metal over
+them.** The feedback legs were drawn at the left end of the row (centres at 88.6 and 119.6 um), the
+legs' bit-weighted centres were at 256.3 um (P) and 258.4 um (N), and the MSB pair sat 31 to 41 um
+off the row's centre (228.2 um). Each series body carried a 3.4 um strip of Metal2 and Metal3 (about
+100 um2 of each) that took its lower end up to the leg's head, while the legs, the termination and
+the feedback had no metal over them. **Cause.** The termination and feedback column was drawn as
+one block beside the sign selector, and the strip was the shortest way from the lower head of a
+series segment to the top of the row. **Fix.** The termination and feedback legs are split into
+their two segments, placed mirror-wise about the MSB column at the two ends of the row: the
+switch-side halves at the left end, under their own switches, and the halves to the outputs and to
+np0 and nn0 at the right end. Their joints run under the row on TopMetal1 (5 um, doubled on
+TopMetal2, for the feedback legs and 2.4 um for the terminations). The columns are ordered
+3, 4, 5, 7, 6, 2, 1, 0 with the first slice alternating N and P, and six dummies under the
+termination and feedback switches make up for the seventh column beside the MSB, so the MSB pair and
+every split leg are centred on the row. No metal crosses a body. The lower end of each series
+segment climbs a 0.85 um line of Metal1 to Metal5 in the gap beside its body and joins the leg's
+foot, and every other gap of the row, the two outer ones included, holds the same line on the
+substrate, so every body has the same line 0.16 um from each of its sides. The dummies are tied
+to the lines between them. `make rules` measures the metal over every rppd body and in 0.5 um bands
+along its sides, on each layer, and fails a body more than 1 % of the area off the median of the
+bodies of its width. Figures from `make wires`, `make pex` (the wiring capacitance summed over the
+`Cw` capacitors of the net), `make rules`, `signoff run signoff/mul_core.toml` and `signoff sim
+signoff/multiplier.toml wires --corner tt,ss_hot`, on the extracted core (the centres are those of
+the TEXT labels that name each body after its element of the model):
+
+| figure | before | after |
+|---|---|---|
+| feedback legs' centres, P and N | 88.6, 119.6 um | 233.4, 233.4 um |
+| termination legs' centres, P and N | 99.0, 109.3 um | 233.4, 233.4 um |
+| legs' bit-weighted centres, P and N | 256.3, 258.4 um | 231.8, 233.5 um |
+| MSB pair, row centre | 264.4, 228.2 um | 233.4, 233.4 um |
+| metal over a body, largest spread of a layer | 85 % (Metal2, Metal3) | 0 |
+| metal beside a body, largest spread of a layer | 0 | 0.06 % (Metal1 to Metal5) |
+| feedback joints jfp, jfn | 0.66, 0.66 Ohm | 1.37, 1.42 Ohm |
+| fbp, fbn (feedback gates on their rails) | 2.94, 2.96 Ohm | 2.33, 2.67 Ohm |
+| switch node, head to its gates | 2.09 to 2.53 Ohm | 1.66 to 2.10 Ohm |
+| series element's lower end to its node | 1.12 Ohm | 0.84 to 0.87 Ohm |
+| wire_code_error, tt and ss_hot | 0.052, 0.047 % FS | 0.021, 0.019 % FS |
+| wire_msb_step, tt and ss_hot | 0.025, 0.023 % FS | 0.015, 0.014 % FS |
+| wiring on sump and sumn | 268, 239 fF | 265, 237 fF |
+| leg_spread, worst corner | 0.050 % | 0.050 % (ss_hot) |
+| area | 378.2 x 177.1 um (66999 um2) | 399.8 x 171.8 um (68693 um2) |
+
+Before, the Metal1 shorts over the two dummies also covered 10 % of their bodies. A first cut of
+the split row, with a line only where a series segment climbs, read 41.5 % (Metal1) beside the
+bodies, and the 0.06 % left is the 0.05 um by which the lines beside the legs' jumpers start
+higher. The channel under the switches came out five rows (27.6 um) lower with the new
+order of its tracks, which took about 0.4 Ohm off every switch node.
+
+**Seen: LVS joined lpt and fbp on the first cut of the split row.** **Cause.** The 3 um pad of the
+fbp rise on its track reached over the lpt strap in the next cell, which crossed the fbp track on
+its way up to lpt's row above. **Fix.** The two halves swap cells, so that the fbp half sits under
+its own rise, and fbp's row is ordered above lpt's, so that the lpt strap ends below the fbp
+track.
+
+**Seen: LVS refused the dummies, "reaches the rest of its net only through the well or
+substrate".** With the Metal1 short over each dummy's body taken away, each head went to the
+substrate through a ptap1 of its own. **Cause.** signoff takes a resistor fed only through the
+substrate as open. **Fix.** The heads of each run of dummies are joined on Metal1 to a gap line
+between two dummies, or beside the outer dummy at the row's end.
+
+**Seen: TM2.b, 1 place.** The two feedback joints, doubled on TopMetal2, lay 1.8 um apart.
+**Fix.** The joint tracks are 2.2 um apart (TM2.b is 2.0 um).
+
+**Seen: the wired sweep of the wire bench stopped, "Transient op failed, timestep too small".** The
+gap line first joined the leg's head on Metal1 beside the body. **Cause.** The wire script fits a
+ladder node's wires as a star and clips a negative arm to 0 Ohm. With the series end landing on the
+leg's head, the leg's arm was 0, the wire bench wrote a 0 Ohm resistor and ngspice set it to
+1e-12 Ohm, which spoilt the operating point. **Fix.** The gap line joins the leg's foot above the
+head, so the leg's arm is its own stub (0.28 to 0.32 Ohm) and no wire of the file is 0.
+
+**Seen: the DM phase margin at w = 0 fell from 60.3 to 58.8 deg at tt with the split row.** The
+figures come from `signoff sim signoff/multiplier.toml ac stab --corner tt` on the extracted core,
+against the same benches on the extracted core of the row before. **Cause.** The feedback joints
+run the length of the row, and side by side they coupled 36 fF from jfp to jfn, on top of about
+35 fF each to the substrate. That capacitance sits at the midpoint of each feedback leg, where the
+two 2 kOhm halves see it as 1 kOhm, and the feedback factor gets a pole near 1.5 GHz. **Fix.** The
+two termination joints run between the feedback joints, which takes the jfp to jfn coupling to
+zero and leaves 81 and 92 fF on jfp and jfn, and 59.2 deg. The rest of the loss is the joints' own
+capacitance. Drawn on TopMetal2 alone the joints carry 45 and 59 fF and give 59.5 deg, but their
+wires double to 2.7 Ohm, so the TopMetal1 track stays.
+
+**Seen: the phase spread over the weights grew from 16.2 to 17.1 deg at 20 MHz (4.29 to 4.45 deg at
+5 MHz) when every gap got its line.** The figures come from `signoff sim signoff/multiplier.toml
+phase --corner tt` on the extracted core. **Cause.** The added lines were first tied to the lower
+head beside them, mostly a leg's joint, and each put about 30 fF on that joint (1.7 to 31.5 fF on
+jp7). **Fix.** The added lines sit on the substrate through a ptap1 at their tops and touch no
+head. The joints are back to about 2 fF, the spread reads 4.30 deg at 5 MHz and 16.3 deg at
+20 MHz (4.19 and 16.4 deg before the row was split), and the DM margin 59.1 deg at tt.
