@@ -42,6 +42,9 @@ def read_wires(path):
                 raise MeasureError(f"{path}:{number}: not 'net other_net kind ohm': {line.strip()}") from None
             if kind not in KINDS or not ohm >= 0:
                 raise MeasureError(f"{path}:{number}: kind {kind} or resistance {ohm} is not allowed")
+            # ngspice takes a 0 Ohm resistor as 1e-12 Ohm, and the sweep's operating point then fails
+            if ohm == 0:
+                raise MeasureError(f"{path}:{number}: a wire of 0 Ohm from {net} to {other} can't be simulated")
             wires.append((net.lower(), other.lower(), kind, ohm))
     if not wires:
         raise MeasureError(f"{path}: no wire")

@@ -46,6 +46,12 @@ def test_read_wires_refuses_a_missing_or_empty_file(tmp_path):
         wire_effect.read_wires(str(tmp_path / "empty.txt"))
 
 
+def test_read_wires_refuses_a_zero_wire(tmp_path):
+    (tmp_path / "w.txt").write_text("sump lp7 mos 0.4\nsump lp6 mos 0.0000\n")
+    with pytest.raises(measure.MeasureError, match="0 Ohm from sump to lp6"):
+        wire_effect.read_wires(str(tmp_path / "w.txt"))
+
+
 def test_read_wires_refuses_an_unknown_kind(tmp_path):
     (tmp_path / "w.txt").write_text("sump lp7 cap 0.2\n")
     with pytest.raises(measure.MeasureError):

@@ -1,7 +1,7 @@
 # Layout script: two builds at once crashed in the kit's PCell library
 
 **Seen.** `signoff run signoff/mul_core.toml` builds its two planted layout faults side by side. In
-one run the build of `layout_leg_on_wrong_bus` stopped in `import sg13g2_pycell_lib` with
+one run the build of the LVS fault stopped in `import sg13g2_pycell_lib` with
 `FileNotFoundError: /tmp/bondpad_code_pre.py`, so the fault counted as not caught (build failed).
 Earlier runs had passed: the two imports did not overlap then.
 
