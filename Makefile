@@ -148,3 +148,17 @@ $(LOADER_SPICE): $(LOADER_RESULTS)/6_final.odb flow/gates_spice.py
 # reset-state guesses of the loader's nodes for the serial bench's operating point
 $(LOADER_GUESS): $(LOADER_SPICE) flow/reset_guess.py
 	python3 flow/reset_guess.py $(LOADER_SPICE) $@
+
+# ==================================================================================================
+# response over all 511 weights, once outside CI
+# ==================================================================================================
+# The CI subset (all_weights=0) and every weight (all_weights=1) at the four corners, the subset's
+# spreads against the full ones, and the datasheet's phase plot from the full sweep.
+PHASE_RECORDS := build/phase_records
+.PHONY: phase-records
+phase-records: venv pex
+	signoff sim signoff/multiplier.toml phase --corner tt,ss_hot,ss_cold,ff_cold --at all_weights=0,1 \
+	  --out $(PHASE_RECORDS) -j 2
+	python3 scripts/measure.py phase-record $(PHASE_RECORDS) | tee $(PHASE_RECORDS)/phase_record.txt
+	python3 scripts/plot_datasheet.py $(PHASE_RECORDS) --only phase --phase-record $(PHASE_RECORDS) \
+	  --out doc/img --label "make phase-records"

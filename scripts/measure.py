@@ -203,6 +203,157 @@ def thd(t, y, f0, periods, harmonics=range(2, 6)):
     return float(10 * np.log10(power / fundamental ** 2)), float(fundamental)
 
 
+# --- response over weights ------------------------------------------------------------------
+
+PHASE_LOW = 1e6           # Hz, where |H| must be near 1 (a weight that was not set fails there)
+PHASE_AT = (5e6, 20e6)    # Hz
+DELAY_AT = 5e6            # Hz, group delay by the points 1 MHz either side
+FEEDTHROUGH_BAND = 20e6   # Hz
+PHASE_CURVE_HEADER = "w,gain_5mhz,phase_5mhz_deg,gain_20mhz,phase_20mhz_deg,delay_5mhz_ns"
+
+
+def read_weights(path):
+    """The weights of a phase run, in the order that the deck ran them."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such list (did the deck run?)")
+    with open(path) as handle:
+        words = handle.read().replace('"', " ").split()
+    try:
+        values = [float(word) for word in words]
+    except ValueError as error:
+        raise MeasureError(f"{path}: a weight that is not a number ({error})") from None
+    weights = [int(round(value)) for value in values]
+    if any(abs(value - weight) > 1e-6 or abs(weight) > 255 for value, weight in zip(values, weights)):
+        raise MeasureError(f"{path}: a weight that is not a whole number in -255..255")
+    if len(set(weights)) != len(weights):
+        raise MeasureError(f"{path}: a weight listed twice")
+    if 0 not in weights or len(weights) < 3:
+        raise MeasureError(f"{path}: the list needs w = 0 and at least two other weights")
+    return weights
+
+
+def frequency_index(frequency, target):
+    k = int(np.argmin(np.abs(frequency - target)))
+    if abs(frequency[k] - target) > 1e-6 * target:
+        raise MeasureError(f"the sweep has no point at {target / 1e6:g} MHz")
+    return k
+
+
+def weight_responses(table, weights):
+    """{w: (frequency, H)} with H = (outp - outn) / ((w/256)(inp - inn)), or the plain ratio
+    (outp - outn)/(inp - inn) at w = 0. Each listed weight must hold one whole sweep."""
+    w = column(table, "w")
+    frequency = column(table, "frequency")
+    out = column(table, "out_re") + 1j * column(table, "out_im")
+    vin = column(table, "in_re") + 1j * column(table, "in_im")
+    found = sorted(set(np.rint(w).astype(int).tolist()))
+    if np.max(np.abs(w - np.rint(w))) > 1e-6:
+        raise MeasureError("a weight in the table is not a whole number")
+    if found != sorted(weights):
+        missing = sorted(set(weights) - set(found))
+        extra = sorted(set(found) - set(weights))
+        raise MeasureError(f"the table's weights differ from the run's list (missing {missing[:8]}, not listed {extra[:8]})")
+    grid = None
+    responses = {}
+    for weight in weights:
+        rows = np.rint(w) == weight
+        part = np.nonzero(rows)[0]
+        if np.any(np.diff(part) != 1):
+            raise MeasureError(f"w = {weight}: its rows are not one block")
+        f = frequency[rows]
+        if grid is None:
+            grid = f
+            if len(grid) < 3 or np.any(np.diff(grid) <= 0):
+                raise MeasureError(f"w = {weight}: the frequencies do not rise")
+        elif len(f) != len(grid) or np.max(np.abs(f - grid)) > 1e-6 * grid[-1]:
+            raise MeasureError(f"w = {weight}: another frequency grid than w = {weights[0]} (a sweep run twice or cut short)")
+        if np.any(np.abs(vin[rows]) == 0):
+            raise MeasureError(f"w = {weight}: no input signal")
+        ratio = out[rows] / vin[rows]
+        responses[weight] = (f, ratio if weight == 0 else ratio / (weight / 256))
+    return responses
+
+
+def extreme(values):
+    """(largest, its weight, smallest, its weight) of {w: value}; the first weight wins a tie."""
+    high = max(values, key=lambda key: values[key])
+    low = min(values, key=lambda key: values[key])
+    return values[high], high, values[low], low
+
+
+def phase(table, weights):
+    """Figures of the response over the weights w != 0: the spreads of phase at 5 and 20 MHz, of
+    gain at 20 MHz ((max |H| - min |H|)/max |H|) and of group delay at 5 MHz, with the weights at
+    each extreme; and the feedthrough |outp - outn| / |inp - inn| at w = 0. Returns (figures,
+    per-weight rows for the curve)."""
+    responses = weight_responses(table, weights)
+    frequency = responses[0][0]
+    low = frequency_index(frequency, PHASE_LOW)
+    at = [frequency_index(frequency, f) for f in PHASE_AT]
+    delay = frequency_index(frequency, DELAY_AT)
+    if delay == 0 or delay + 1 >= len(frequency):
+        raise MeasureError(f"the sweep has no points either side of {DELAY_AT / 1e6:g} MHz")
+
+    gain, angle, lag = {}, {}, {}
+    for weight, (_, h) in responses.items():
+        if weight == 0:
+            continue
+        if not 0.8 < abs(h[low]) < 1.2 or abs(np.angle(h[low], deg=True)) > 30:
+            raise MeasureError(f"w = {weight}: H at {PHASE_LOW / 1e6:g} MHz is {abs(h[low]):.3f} at "
+                               f"{np.angle(h[low], deg=True):+.1f} deg, not near 1 (was the weight set?)")
+        degrees = np.degrees(np.unwrap(np.angle(h)))
+        gain[weight] = np.abs(h)
+        angle[weight] = degrees
+        radians = np.radians(degrees)
+        lag[weight] = -(radians[delay + 1] - radians[delay - 1]) / (2 * np.pi * (frequency[delay + 1] - frequency[delay - 1]))
+
+    figures = {"phase_weights": len(gain)}
+    for f, k in zip(PHASE_AT, at):
+        name = f"{f / 1e6:.0f}mhz"
+        high, high_w, least, least_w = extreme({weight: degrees[k] for weight, degrees in angle.items()})
+        figures[f"phase_spread_{name}_deg"] = high - least
+        figures[f"phase_{name}_max_deg"] = high
+        figures[f"phase_{name}_max_at_w"] = high_w
+        figures[f"phase_{name}_min_deg"] = least
+        figures[f"phase_{name}_min_at_w"] = least_w
+    k = at[1]
+    high, high_w, least, least_w = extreme({weight: values[k] for weight, values in gain.items()})
+    figures["gain_spread_20mhz_pct"] = (high - least) / high * 100
+    figures["gain_20mhz_max"] = high
+    figures["gain_20mhz_max_at_w"] = high_w
+    figures["gain_20mhz_min"] = least
+    figures["gain_20mhz_min_at_w"] = least_w
+    high, high_w, least, least_w = extreme(lag)
+    figures["delay_spread_5mhz_ns"] = (high - least) * 1e9
+    figures["delay_5mhz_max_ns"] = high * 1e9
+    figures["delay_5mhz_max_at_w"] = high_w
+    figures["delay_5mhz_min_ns"] = least * 1e9
+    figures["delay_5mhz_min_at_w"] = least_w
+
+    # sign selector: the same magnitude of either sign
+    pairs = {weight: angle[weight][at[0]] - angle[-weight][at[0]] for weight in angle if weight > 0 and -weight in angle}
+    if pairs:
+        worst = max(pairs, key=lambda weight: abs(pairs[weight]))
+        figures["phase_sign_5mhz_deg"] = abs(pairs[worst])
+        figures["phase_sign_5mhz_at_w"] = worst
+    if 1 in pairs:
+        figures["phase_sign_w1_5mhz_deg"] = pairs[1]
+
+    # feedthrough at w = 0, worst over the band and at 20 MHz
+    through = np.abs(responses[0][1])
+    band = frequency <= FEEDTHROUGH_BAND * (1 + 1e-9)
+    if np.any(through[band] <= 0):
+        raise MeasureError("w = 0: an output of exactly zero, so no feedthrough to take")
+    k = int(np.argmax(np.where(band, through, -1)))
+    figures["feedthrough_w0_db"] = float(20 * np.log10(through[k]))
+    figures["feedthrough_w0_at_mhz"] = float(frequency[k] / 1e6)
+    figures["feedthrough_w0_20mhz_db"] = float(20 * np.log10(through[at[1]]))
+
+    rows = [(weight, float(gain[weight][at[0]]), float(angle[weight][at[0]]), float(gain[weight][at[1]]),
+             float(angle[weight][at[1]]), float(lag[weight] * 1e9)) for weight in sorted(gain)]
+    return {name: float(value) if not isinstance(value, int) else value for name, value in figures.items()}, rows
+
+
 # --- benches ---------------------------------------------------------------------------------
 
 def _env_float(name):
@@ -307,6 +458,56 @@ def run_startup(folder):
     return figures
 
 
+def run_phase(folder):
+    weights = read_weights(os.path.join(folder, "phase_weights.txt"))
+    table = read_table(os.path.join(folder, "phase.dat"))
+    figures, rows = phase(table, weights)
+    with open(os.path.join(folder, "phase_curve.csv"), "w") as handle:
+        handle.write(PHASE_CURVE_HEADER + "\n")
+        for weight, gain_5, phase_5, gain_20, phase_20, delay in rows:
+            handle.write(f"{weight},{gain_5:.6f},{phase_5:.4f},{gain_20:.6f},{phase_20:.4f},{delay:.5f}\n")
+    return figures
+
+
+RECORD_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+RECORD_FIGURES = ("phase_spread_5mhz_deg", "phase_spread_20mhz_deg", "gain_spread_20mhz_pct", "delay_spread_5mhz_ns",
+                  "phase_sign_5mhz_deg", "feedthrough_w0_db")
+
+
+def phase_record(run, corners=RECORD_CORNERS):
+    """The CI subset's figures against the full sweep's at each corner, from a run of make
+    phase-records (points CORNER_all_weights_0.0 and CORNER_all_weights_1.0). Returns
+    {corner: (subset figures, full figures, the subset's count of weights w != 0)}."""
+    spec = os.path.join(run, "spec", "phase")
+    record = {}
+    for corner in corners:
+        found = []
+        for point in ("0.0", "1.0"):
+            folder = os.path.join(spec, f"{corner}_all_weights_{point}")
+            if not os.path.isdir(folder):
+                raise MeasureError(f"{folder}: no such folder (was make phase-records run at {corner}?)")
+            weights = read_weights(os.path.join(folder, "phase_weights.txt"))
+            figures, _ = phase(read_table(os.path.join(folder, "phase.dat")), weights)
+            found.append((weights, figures))
+        (subset, subset_figures), (full, full_figures) = found
+        if sorted(full) != list(range(-255, 256)):
+            raise MeasureError(f"{corner}: the full sweep does not hold every weight -255..255")
+        record[corner] = (subset_figures, full_figures, len(subset) - 1)
+    return record
+
+
+def print_record(record):
+    print(f"{'corner':8} {'figure':24} {'subset':>10} {'full':>10}")
+    for corner, (subset, full, count) in record.items():
+        for name in RECORD_FIGURES:
+            values = [f"{figures[name]:10.4g}" if name in figures else f"{'-':>10}" for figures in (subset, full)]
+            print(f"{corner:8} {name:24} {values[0]} {values[1]}")
+        for name in ("phase_5mhz_min", "phase_5mhz_max", "phase_20mhz_min", "phase_20mhz_max",
+                     "gain_20mhz_min", "gain_20mhz_max"):
+            print(f"{corner:8} {name + '_at_w':24} {subset[name + '_at_w']:10d} {full[name + '_at_w']:10d}")
+        print(f"{corner:8} {'subset_weights':24} {count:10d} {510:10d}")
+
+
 def worst_points(path, count=5):
     """The points of a code-error curve (as run_codes writes it) with the largest |error|."""
     if not os.path.isfile(path):
@@ -329,7 +530,8 @@ def emit(figures):
         print(f"{name} = {value:.6g}")
 
 
-BENCHES = {"codes": run_codes, "thd": run_thd, "step": run_step, "wake": run_wake, "startup": run_startup}
+BENCHES = {"codes": run_codes, "thd": run_thd, "step": run_step, "wake": run_wake, "startup": run_startup,
+           "phase": run_phase}
 
 
 def main(argv):
@@ -337,8 +539,9 @@ def main(argv):
         prog="measure.py",
         description="Figures of a bench from the table that its deck writes, printed as "
                     "'name = value'. A table that can't give a figure is an error (exit 1).")
-    parser.add_argument("bench", choices=[*BENCHES, "worst"],
-                        help="the bench, or worst for the five worst points of a code-error curve")
+    parser.add_argument("bench", choices=[*BENCHES, "worst", "phase-record"],
+                        help="the bench, worst for the five worst points of a code-error curve, or "
+                             "phase-record for the CI subset against the full sweep of make phase-records")
     parser.add_argument("path", nargs="?",
                         help="the bench's run folder (default $SIGNOFF_DIR), or the curve for worst")
     args = parser.parse_args(argv[1:])
@@ -351,6 +554,14 @@ def main(argv):
                 print(f"w = {w:+4d}, vin = {vin:+.0f} V: error {err:+.4f} % FS")
         except MeasureError as error:
             print(f"measure worst: {error}", file=sys.stderr)
+            return 1
+        return 0
+
+    if args.bench == "phase-record":
+        try:
+            print_record(phase_record(args.path or "build/phase_records"))
+        except MeasureError as error:
+            print(f"measure phase-record: {error}", file=sys.stderr)
             return 1
         return 0
 

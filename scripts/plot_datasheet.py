@@ -177,6 +177,29 @@ def bandwidth(frequency, gain):
     return float(10 ** (np.log10(frequency[k - 1]) + share * np.log10(frequency[k] / frequency[k - 1])))
 
 
+def read_phase_curve(path):
+    """{name: array} of a phase_curve.csv as measure.py phase writes it, by weight."""
+    with open(need(path)) as handle:
+        lines = [line.strip() for line in handle if line.strip()]
+    if not lines or lines[0] != measure.PHASE_CURVE_HEADER:
+        raise PlotError(f"{path}: not a phase curve (header {lines[0] if lines else 'missing'!r})")
+    try:
+        rows = np.array([[float(word) for word in line.split(",")] for line in lines[1:]])
+    except ValueError as error:
+        raise PlotError(f"{path}: a line that is not numbers ({error})") from None
+    names = measure.PHASE_CURVE_HEADER.split(",")
+    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(names):
+        raise PlotError(f"{path}: fewer than 2 weights, or rows other than {len(names)} columns")
+    if not np.all(np.isfinite(rows)):
+        raise PlotError(f"{path}: a value that is not finite")
+    weights = rows[:, 0]
+    if np.any(weights != np.rint(weights)) or np.any(weights == 0) or np.any(np.abs(weights) > 255) \
+            or len(set(weights.tolist())) != len(weights):
+        raise PlotError(f"{path}: the weights are not distinct whole numbers in -255..255 without 0")
+    rows = rows[np.argsort(weights)]
+    return {name: rows[:, i] for i, name in enumerate(names)}
+
+
 def read_transient(path, names):
     """(time s, {name: values}) of a wrdata table."""
     table = read_table(need(path))
@@ -206,7 +229,7 @@ def slowest(figures):
 plt.rcParams.update({"font.size": 8, "axes.titlesize": 8, "legend.fontsize": 7, "lines.linewidth": 0.9})
 
 
-def save(figure, path, title, run_label, kind, legend_from=None):
+def save(figure, path, title, run_label, kind, legend_from=None, markerscale=1):
     """Title on top, the source in small type along the bottom edge, and the corners' legend
     above it when LEGEND_FROM is given."""
     figure.suptitle(title, fontsize=9)
@@ -215,7 +238,8 @@ def save(figure, path, title, run_label, kind, legend_from=None):
     bottom = 0.04
     if legend_from is not None:
         handles, labels = legend_from.get_legend_handles_labels()
-        figure.legend(handles, labels, loc="lower center", ncol=2, frameon=False, bbox_to_anchor=(0.5, 0.035))
+        figure.legend(handles, labels, loc="lower center", ncol=2, frameon=False, bbox_to_anchor=(0.5, 0.035),
+                      markerscale=markerscale)
         bottom = 0.14
     figure.tight_layout(rect=(0, bottom, 1, 1))
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
@@ -420,6 +444,53 @@ def plot_serial(spec, corners, out, run_label):
          netlist_kind([folder]), legend_from=ax)
 
 
+FULL_SWEEP = "all_weights_1.0"   # the point name of the phase bench at all 511 weights
+
+
+def phase_folders(spec, corners):
+    """The phase bench's folder at each corner: the full sweep where the run holds it, else the
+    CI subset."""
+    folders = {}
+    for corner in corners:
+        full = os.path.join(spec, "phase", f"{corner}_{FULL_SWEEP}")
+        folders[corner] = full if os.path.isdir(full) else point_folder(spec, "phase", corner)
+    return folders
+
+
+def plot_phase(spec, corners, out, run_label):
+    folders = phase_folders(spec, corners)
+    curves = {corner: read_phase_curve(os.path.join(folder, "phase_curve.csv")) for corner, folder in folders.items()}
+    counts = sorted({len(curve["w"]) for curve in curves.values()})
+    figure, axes = plt.subplots(2, 2, figsize=(6.4, 4.8), sharex=True)
+    panels = ((5, "gain_5mhz", "phase_5mhz_deg"), (20, "gain_20mhz", "phase_20mhz_deg"))
+    for corner in corners:
+        curve = curves[corner]
+        spreads = [curve[angle].max() - curve[angle].min() for _, _, angle in panels]
+        # unsmoothed dots keep the PNG small at 510 weights a corner
+        style = {"ls": "none", "marker": "o", "ms": 1.2 if len(curve["w"]) > 100 else 3, "mew": 0,
+                 "color": colour(corner), "antialiased": False}
+        label = f"{conditions(folders[corner], corner)}: spread {spreads[0]:.1f} and {spreads[1]:.1f} deg"
+        for column_index, (_, gain, angle) in enumerate(panels):
+            axes[0][column_index].plot(curve["w"], curve[gain], label=label, **style)
+            axes[1][column_index].plot(curve["w"], curve[angle], **style)
+    for column_index, (megahertz, _, _) in enumerate(panels):
+        top, bottom = axes[0][column_index], axes[1][column_index]
+        top.set_title(f"{megahertz} MHz")
+        top.set_ylabel("|H|")
+        bottom.set_ylabel("phase of H (deg)")
+        bottom.set_xlabel("weight")
+        for ax in (top, bottom):
+            weight_axis(ax)
+            ax.grid(alpha=0.3)
+    weights = " or ".join(str(count) for count in counts)
+    save(figure, os.path.join(out, "phase_response.png"),
+         f"H = (outp - outn) / ((w/256)(inp - inn)) at {weights} weights w ≠ 0, phase spread at 5 and 20 MHz",
+         run_label, netlist_kind(folders.values()), legend_from=axes[0][0], markerscale=4)
+    sources = ", ".join(f"{corner} {'full sweep' if folder.endswith(FULL_SWEEP) else 'CI subset'}"
+                        for corner, folder in folders.items())
+    print(f"plot_datasheet: phase_response.png from {sources}")
+
+
 PLOTS = {
     "codes": plot_code_error,
     "dnl": plot_dnl,
@@ -427,7 +498,14 @@ PLOTS = {
     "wake": plot_wake,
     "update": plot_update,
     "serial": plot_serial,
+    "phase": plot_phase,
 }
+
+
+def has_full_sweep(run, corners):
+    if not run or not os.path.isdir(os.path.join(run, "spec", "phase")):
+        return False
+    return all(os.path.isdir(os.path.join(run, "spec", "phase", f"{corner}_{FULL_SWEEP}")) for corner in corners)
 
 
 def main(argv):
@@ -443,6 +521,10 @@ def main(argv):
                         help="corners, the typical one first (default tt,ss_hot,ss_cold,ff_cold)")
     parser.add_argument("--label", help="the run's name in the titles (default the run folder)")
     parser.add_argument("--only", help="some of the plots: " + ",".join(PLOTS))
+    parser.add_argument("--phase-record", default="build/phase_records",
+                        help="the run of make phase-records, whose full sweep the phase plot takes "
+                             "where it holds every corner (default build/phase_records); "
+                             "otherwise the plot takes the run's CI subset")
     args = parser.parse_args(argv[1:])
 
     corners = [corner for corner in args.corners.split(",") if corner]
@@ -454,6 +536,10 @@ def main(argv):
     try:
         spec = spec_folder(args.run)
         for name in chosen:
+            if name == "phase" and has_full_sweep(args.phase_record, corners):
+                PLOTS[name](spec_folder(args.phase_record), corners, args.out,
+                            f"make phase-records ({os.path.normpath(args.phase_record)})")
+                continue
             PLOTS[name](spec, corners, args.out, label)
     except PlotError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)

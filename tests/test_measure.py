@@ -444,3 +444,200 @@ def test_codes_refuses_a_sweep_without_negative_zero():
             table[name] = table[name][keep]
     with pytest.raises(measure.MeasureError):
         measure.codes(code_table(spoil=spoil), 3.3)
+
+
+# --- response over weights -------------------------------------------------------------------
+
+PHASE_GRID = np.arange(1, 41) * 1e6     # Hz, as the deck sweeps it
+PHASE_INPUT = 0.99875 * np.exp(-1j * 1e-4)
+
+
+def phase_columns(weights, delay, gain, feedthrough=1e-4, grid=PHASE_GRID):
+    """A phase run in which each weight w != 0 has H = gain[w] exp(-j 2 pi f delay[w]) and w = 0
+    leaks feedthrough x (f / 20 MHz) of the input."""
+    columns = {name: [] for name in ("frequency", "w", "out_re", "out_im", "in_re", "in_im")}
+    for weight in weights:
+        if weight == 0:
+            out = feedthrough * grid / 20e6 * PHASE_INPUT
+        else:
+            out = gain[weight] * np.exp(-2j * np.pi * grid * delay[weight]) * weight / 256 * PHASE_INPUT
+        columns["frequency"].append(grid)
+        columns["w"].append(np.full(len(grid), float(weight)))
+        columns["out_re"].append(out.real)
+        columns["out_im"].append(out.imag)
+        columns["in_re"].append(np.full(len(grid), PHASE_INPUT.real))
+        columns["in_im"].append(np.full(len(grid), PHASE_INPUT.imag))
+    return {name: np.concatenate(parts) for name, parts in columns.items()}
+
+
+def write_phase_run(folder, weights, table):
+    write_table(os.path.join(folder, "phase.dat"), list(table), list(table.values()))
+    with open(os.path.join(folder, "phase_weights.txt"), "w") as handle:
+        handle.write(" ".join(str(weight) for weight in weights) + "\n")
+
+
+PHASE_WEIGHTS = [0, 1, -1, 128, -255]
+PHASE_DELAY = {1: 7e-9, -1: 7.5e-9, 128: 6e-9, -255: 8e-9}
+PHASE_GAIN = {1: 0.95, -1: 0.96, 128: 0.99, -255: 0.90}
+
+
+def test_phase_of_known_delays_and_gains():
+    figures, rows = measure.phase(phase_columns(PHASE_WEIGHTS, PHASE_DELAY, PHASE_GAIN), PHASE_WEIGHTS)
+    assert figures["phase_weights"] == 4
+    assert figures["phase_5mhz_max_deg"] == pytest.approx(-360 * 5e6 * 6e-9, abs=1e-6)
+    assert figures["phase_5mhz_max_at_w"] == 128
+    assert figures["phase_5mhz_min_deg"] == pytest.approx(-360 * 5e6 * 8e-9, abs=1e-6)
+    assert figures["phase_5mhz_min_at_w"] == -255
+    assert figures["phase_spread_5mhz_deg"] == pytest.approx(3.6, abs=1e-6)
+    assert figures["phase_spread_20mhz_deg"] == pytest.approx(14.4, abs=1e-6)
+    assert figures["gain_spread_20mhz_pct"] == pytest.approx((0.99 - 0.90) / 0.99 * 100, abs=1e-6)
+    assert (figures["gain_20mhz_max_at_w"], figures["gain_20mhz_min_at_w"]) == (128, -255)
+    assert figures["delay_spread_5mhz_ns"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["delay_5mhz_max_ns"] == pytest.approx(8.0, abs=1e-6)
+    assert figures["delay_5mhz_min_at_w"] == 128
+    assert figures["feedthrough_w0_db"] == pytest.approx(-80.0, abs=1e-6)
+    assert figures["feedthrough_w0_at_mhz"] == pytest.approx(20.0)
+    assert figures["feedthrough_w0_20mhz_db"] == pytest.approx(-80.0, abs=1e-6)
+    assert [row[0] for row in rows] == [-255, -1, 1, 128]
+    assert rows[-1][2] == pytest.approx(-10.8, abs=1e-6)
+
+
+def test_phase_sign_difference_is_plus_one_less_minus_one():
+    figures, _ = measure.phase(phase_columns(PHASE_WEIGHTS, PHASE_DELAY, PHASE_GAIN), PHASE_WEIGHTS)
+    assert figures["phase_sign_w1_5mhz_deg"] == pytest.approx(360 * 5e6 * 0.5e-9, abs=1e-6)
+    swapped = PHASE_DELAY | {1: 7.5e-9, -1: 7e-9}
+    figures, _ = measure.phase(phase_columns(PHASE_WEIGHTS, swapped, PHASE_GAIN), PHASE_WEIGHTS)
+    assert figures["phase_sign_w1_5mhz_deg"] == pytest.approx(-0.9, abs=1e-6)
+    assert figures["phase_sign_5mhz_deg"] == pytest.approx(0.9, abs=1e-6)
+
+
+def test_phase_picks_its_extremes_in_either_order():
+    for first, second in ((6e-9, 9e-9), (9e-9, 6e-9)):
+        delay = {1: 7e-9, -1: 7e-9, 128: first, -255: second}
+        gain = {1: 0.95, -1: 0.95, 128: 0.9 if first > second else 0.98, -255: 0.98 if first > second else 0.9}
+        for order in (PHASE_WEIGHTS, PHASE_WEIGHTS[::-1]):
+            figures, _ = measure.phase(phase_columns(order, delay, gain), order)
+            late, early = (128, -255) if first > second else (-255, 128)
+            assert figures["phase_5mhz_min_at_w"] == late
+            assert figures["phase_5mhz_max_at_w"] == early
+            assert figures["delay_5mhz_max_at_w"] == late
+            assert figures["gain_20mhz_min_at_w"] == late
+            assert figures["phase_spread_5mhz_deg"] == pytest.approx(5.4, abs=1e-6)
+
+
+def test_phase_takes_the_worst_feedthrough_in_the_band():
+    table = phase_columns(PHASE_WEIGHTS, PHASE_DELAY, PHASE_GAIN)
+    rows = (table["w"] == 0) & (np.abs(table["frequency"] - 8e6) < 1)
+    table["out_re"][rows] *= 100                       # a peak at 8 MHz, 40 dB above the 20 MHz level there
+    figures, _ = measure.phase(table, PHASE_WEIGHTS)
+    assert figures["feedthrough_w0_at_mhz"] == pytest.approx(8.0)
+    assert figures["feedthrough_w0_db"] > -50
+    assert figures["feedthrough_w0_20mhz_db"] == pytest.approx(-80.0, abs=1e-6)
+
+
+def test_phase_refuses_a_weight_that_was_not_set():
+    for factor in (2.0, -1.0):                         # twice the weight, or the wrong sign
+        table = phase_columns(PHASE_WEIGHTS, PHASE_DELAY, PHASE_GAIN)
+        rows = table["w"] == -1
+        table["out_re"][rows] *= factor
+        table["out_im"][rows] *= factor
+        with pytest.raises(measure.MeasureError, match="w = -1"):
+            measure.phase(table, PHASE_WEIGHTS)
+
+
+def test_phase_refuses_a_table_that_differs_from_the_list():
+    table = phase_columns(PHASE_WEIGHTS, PHASE_DELAY, PHASE_GAIN)
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.phase(table, PHASE_WEIGHTS + [64])
+    with pytest.raises(measure.MeasureError, match="not listed"):
+        measure.phase(table, PHASE_WEIGHTS[:-1])
+
+
+def test_phase_refuses_a_weight_run_twice_or_cut_short():
+    table = phase_columns(PHASE_WEIGHTS + [128], PHASE_DELAY, PHASE_GAIN)
+    with pytest.raises(measure.MeasureError, match="w = 128"):
+        measure.phase(table, PHASE_WEIGHTS)
+    table = phase_columns(PHASE_WEIGHTS, PHASE_DELAY, PHASE_GAIN)
+    keep = ~((table["w"] == 1) & (table["frequency"] > 30e6))
+    with pytest.raises(measure.MeasureError, match="w = 1"):
+        measure.phase({name: values[keep] for name, values in table.items()}, PHASE_WEIGHTS)
+
+
+def test_phase_refuses_a_grid_without_5_mhz():
+    grid = np.arange(1, 41) * 1e6 + 0.5e6
+    table = phase_columns(PHASE_WEIGHTS, PHASE_DELAY, PHASE_GAIN, grid=grid)
+    with pytest.raises(measure.MeasureError, match="MHz"):
+        measure.phase(table, PHASE_WEIGHTS)
+
+
+def test_read_weights_refuses_bad_lists(tmp_path):
+    path = tmp_path / "phase_weights.txt"
+    for text in ("", "0 1 1 -1", "1 -1 2", "0 1 x", "0 1 300", "0 1.5 2"):
+        path.write_text(text + "\n")
+        with pytest.raises(measure.MeasureError):
+            measure.read_weights(str(path))
+    path.write_text('"0 1 -1 255"\n')
+    assert measure.read_weights(str(path)) == [0, 1, -1, 255]
+
+
+def test_command_phase_prints_figures_and_writes_the_curve(tmp_path):
+    write_phase_run(str(tmp_path), PHASE_WEIGHTS, phase_columns(PHASE_WEIGHTS, PHASE_DELAY, PHASE_GAIN))
+    done = subprocess.run([sys.executable, SCRIPT, "phase", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert float(printed["phase_spread_5mhz_deg"]) == pytest.approx(3.6, abs=1e-4)
+    assert float(printed["phase_5mhz_min_at_w"]) == -255
+    with open(tmp_path / "phase_curve.csv") as handle:
+        lines = handle.read().strip().split("\n")
+    assert lines[0] == measure.PHASE_CURVE_HEADER
+    assert len(lines) == 5
+
+
+def test_command_phase_fails_on_a_missing_or_garbled_run(tmp_path):
+    done = subprocess.run([sys.executable, SCRIPT, "phase", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode == 1 and "phase_weights.txt" in done.stderr
+    with open(tmp_path / "phase_weights.txt", "w") as handle:
+        handle.write("0 1 -1\n")
+    done = subprocess.run([sys.executable, SCRIPT, "phase", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode == 1 and "phase.dat" in done.stderr
+    with open(os.path.join(CASES, "phase_garbled.dat")) as source, open(tmp_path / "phase.dat", "w") as target:
+        target.write(source.read())
+    done = subprocess.run([sys.executable, SCRIPT, "phase", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode == 1 and "not numbers" in done.stderr
+
+
+def record_point(folder, weights, late=None):
+    """A phase point in which each weight's delay is 6 ns plus 0.25 ns per set bit, and LATE, if
+    given, lags 2 ns more."""
+    delay = {w: 6e-9 + 0.25e-9 * bin(abs(w)).count("1") + (2e-9 if w == late else 0) for w in weights if w}
+    gain = {w: 0.95 for w in weights if w}
+    os.makedirs(folder)
+    write_phase_run(folder, weights, phase_columns(weights, delay, gain))
+
+
+def test_phase_record_sets_the_subset_against_the_full_sweep(tmp_path, capsys):
+    spec = tmp_path / "spec" / "phase"
+    subset = [0, 1, -1, 128, -128, 255, -255]
+    record_point(str(spec / "tt_all_weights_0.0"), subset)
+    record_point(str(spec / "tt_all_weights_1.0"), list(range(-255, 256)), late=-200)
+    record = measure.phase_record(str(tmp_path), corners=("tt",))
+    small, full, count = record["tt"]
+    assert count == 6
+    assert small["delay_spread_5mhz_ns"] == pytest.approx(7 * 0.25, abs=1e-6)
+    assert full["delay_spread_5mhz_ns"] == pytest.approx(3 * 0.25 + 2 - 0.25, abs=1e-6)   # -200 has 3 bits set
+    assert full["phase_5mhz_min_at_w"] == -200
+    assert small["phase_5mhz_min_at_w"] in (255, -255)
+    measure.print_record(record)
+    assert "phase_spread_5mhz_deg" in capsys.readouterr().out
+
+
+def test_phase_record_fails_without_a_corner_or_a_whole_sweep(tmp_path):
+    spec = tmp_path / "spec" / "phase"
+    with pytest.raises(measure.MeasureError, match="ss_hot"):
+        measure.phase_record(str(tmp_path), corners=("ss_hot",))
+    record_point(str(spec / "tt_all_weights_0.0"), [0, 1, -1])
+    with pytest.raises(measure.MeasureError, match="tt_all_weights_1.0"):
+        measure.phase_record(str(tmp_path), corners=("tt",))
+    record_point(str(spec / "tt_all_weights_1.0"), [0, 1, -1, 2, -2])
+    with pytest.raises(measure.MeasureError, match="every weight"):
+        measure.phase_record(str(tmp_path), corners=("tt",))

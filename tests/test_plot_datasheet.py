@@ -301,3 +301,80 @@ def test_run_folder_missing_a_bench_fails(tmp_path, capsys):
 def test_not_a_run_folder_fails(tmp_path, capsys):
     assert plot_datasheet.main(["plot_datasheet.py", str(tmp_path / "nothing"), "--out", str(tmp_path)]) == 1
     assert "not a signoff run folder" in capsys.readouterr().err
+
+
+# --- response over weights -------------------------------------------------------------------
+
+def write_phase_curve(path, weights, lag=0.0):
+    """A phase_curve.csv whose phase at 5 MHz is -10 deg less LAG deg per set bit of |w|."""
+    with open(path, "w") as handle:
+        handle.write(plot_datasheet.measure.PHASE_CURVE_HEADER + "\n")
+        for weight in weights:
+            bits = bin(abs(weight)).count("1")
+            handle.write(f"{weight},0.999,{-10 - lag * bits:.4f},0.95,{-45 - 4 * lag * bits:.4f},6.5\n")
+    return path
+
+
+def phase_run(tmp_path, full):
+    spec = tmp_path / "run" / "spec"
+    subset = [w for m in (1, 2, 85, 128, 255) for w in (m, -m)]
+    write_phase_curve(point(spec, "phase", "tt") / "phase_curve.csv", subset, 0.5)
+    if full:
+        everything = [w for w in range(-255, 256) if w]
+        write_phase_curve(point(spec, "phase", "tt_all_weights_1.0") / "phase_curve.csv", everything, 0.5)
+    return spec
+
+
+@pytest.mark.parametrize("full", [False, True])
+def test_phase_plot_takes_the_full_sweep_where_the_run_has_it(tmp_path, capsys, full):
+    spec = phase_run(tmp_path, full)
+    status = plot_datasheet.main(["plot_datasheet.py", str(spec.parent), "--out", str(tmp_path / "img"),
+                                  "--only", "phase", "--corners", "tt", "--phase-record", str(tmp_path / "none")])
+    printed = capsys.readouterr()
+    assert status == 0, printed.err
+    assert ("tt full sweep" if full else "tt CI subset") in printed.out
+    assert os.path.getsize(tmp_path / "img" / "phase_response.png") > 10000
+
+
+def test_phase_plot_prefers_the_record_of_every_corner(tmp_path, capsys):
+    run = phase_run(tmp_path, False).parent
+    record = tmp_path / "record" / "spec"
+    write_phase_curve(point(record, "phase", "tt_all_weights_1.0") / "phase_curve.csv",
+                      [w for w in range(-255, 256) if w])
+    status = plot_datasheet.main(["plot_datasheet.py", str(run), "--out", str(tmp_path / "img"),
+                                  "--only", "phase", "--corners", "tt", "--phase-record", str(record.parent)])
+    assert status == 0
+    assert "tt full sweep" in capsys.readouterr().out
+    status = plot_datasheet.main(["plot_datasheet.py", str(run), "--out", str(tmp_path / "img"),
+                                  "--only", "phase", "--corners", "tt,ss_hot", "--phase-record", str(record.parent)])
+    assert status == 1                             # the record lacks ss_hot, and so does the run
+    assert "ss_hot" in capsys.readouterr().err
+
+
+def test_phase_curve_reads_by_weight(tmp_path):
+    path = write_phase_curve(tmp_path / "phase_curve.csv", [255, -1, 1], 1.0)
+    curve = plot_datasheet.read_phase_curve(path)
+    assert list(curve["w"]) == [-1, 1, 255]
+    assert list(curve["phase_5mhz_deg"]) == pytest.approx([-11, -11, -18])
+    assert list(curve["phase_20mhz_deg"]) == pytest.approx([-49, -49, -77])
+
+
+@pytest.mark.parametrize("lines", [
+    ["w,gain_5mhz,phase_5mhz_deg"],                                          # another header
+    [None, "1,0.99,-10,0.95,-45,6.5", "1,0.99,-10,0.95,-45,6.5"],            # a weight twice
+    [None, "0,0.99,-10,0.95,-45,6.5", "1,0.99,-10,0.95,-45,6.5"],            # w = 0
+    [None, "1,0.99,-10,0.95,-45", "2,0.99,-10,0.95,-45,6.5"],                # a short row
+    [None, "1,0.99,-10,0.95,-45,6.5"],                                       # one weight
+])
+def test_phase_curve_garbled_fails(tmp_path, lines):
+    path = tmp_path / "phase_curve.csv"
+    path.write_text("\n".join(plot_datasheet.measure.PHASE_CURVE_HEADER if line is None else line for line in lines) + "\n")
+    with pytest.raises(PlotError):
+        plot_datasheet.read_phase_curve(path)
+
+
+def test_phase_curve_case_file_and_a_missing_one_fail():
+    with pytest.raises(PlotError, match="not numbers"):
+        plot_datasheet.read_phase_curve(os.path.join(CASES, "plot_phase_curve_garbled.csv"))
+    with pytest.raises(PlotError, match="no such file"):
+        plot_datasheet.read_phase_curve(os.path.join(CASES, "no_such_phase_curve.csv"))
