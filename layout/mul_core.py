@@ -102,6 +102,9 @@ COLUMN_CELL = 8                    # first cell of the leg columns
 # coupled 36 fF across the midpoints of the feedback legs.
 JOINT = {'jfp': 5.0, 'jpt': 2.4, 'jnt': 2.4, 'jfn': 5.0}
 Y_JOINT = -5.4                     # top of the first joint track
+X_CF_RISE = {'n': 8.0, 'p': 18.0}  # Cf top plate rises, from each plate's left edge
+SHIELD = 0.8                       # vss shield beyond each side of a Cf rise
+SHIELD_RUN = {'n': (12.0, 1.0), 'p': (3.0, 3.0)}   # below and above each Cf run
 
 # Offsets inside a switch column, from its nmos' left edge
 X_LEG_RISE = [2 * R_PITCH, 3 * R_PITCH]          # over the B segments of its two slices
@@ -458,8 +461,9 @@ for net, width in JOINT.items():
 # feedback capacitors under the sign selector
 cmim = pcell('cmim', w='25.8u', l='25.8u')
 x_cf = {'n': 2.6, 'p': 33.6}
+Y_CF = -1.4                        # over 8 um below the xp track, the extraction's side halo
 for x in x_cf.values():
-    place(ONE, cmim, x, 0.6)
+    place(ONE, cmim, x, Y_CF)
 
 # channel: rows of TopMetal1 tracks; each head climbs on Metal1 to its foot, then on a strap
 rows = []                          # [height, [(net, x1, x2)]]
@@ -631,18 +635,35 @@ for name, (y1, y2) in rail_y.items():
     for b in rail_cuts[name]:
         contact(b, 'Metal2', 'TopMetal1')
 
-# Cf top plates: up and over the sign selector on TopMetal2 into the ends of their rails
+# Cf top plates: a TopMetal2 rise from each plate and a run into the end of its rail. The sump run
+# lies along the vss rail below the sign selector, and its rise crosses the xp and xn tracks clear
+# of the xn rise. Both runs keep a TopMetal1 shield on vss under them, because bare, over the sign
+# selector, they coupled inp, inn, xp and xn unevenly into the two summing nodes (0.44 fF net from
+# the inputs), a phase term that does not reverse with the sign.
+x_shield = x_tf - 2.0 - TM1_SPACE
+y_run = {'n': sum(rail_y['sumn']) / 2, 'p': y_vss}
 for side, x in x_cf.items():
-    y_rail = sum(rail_y['sum' + side]) / 2
-    box(ONE, 'TopMetal1', x + 3.0, 20.0, x + 13.0, 31.0)
-    via(ONE, x + 8.0, 29.5, 'TopMetal1', 'TopMetal2')
-    box(ONE, 'TopMetal2', x + 7.0, 28.5, x + 9.0, y_rail + 1.0)
-    box(ONE, 'TopMetal2', x + 7.0, y_rail - 1.0, x_tf + 1.0, y_rail + 1.0)
+    xc = x + X_CF_RISE[side]
+    y = y_run[side]
+    via(ONE, xc, Y_CF + 22.0, 'TopMetal1', 'TopMetal2')
+    box(ONE, 'TopMetal2', xc - 1.0, Y_CF + 21.0, xc + 1.0, y + 1.0)
+    box(ONE, 'TopMetal2', xc - 1.0, y - 1.0, x_tf + 1.0, y + 1.0)
+
+    # shield, tied to the vss rail below
+    x1, x2 = xc - 1.0 - SHIELD, xc + 1.0 + SHIELD
+    below, above = SHIELD_RUN[side]
+    box(ONE, 'TopMetal1', x1, max(y - 1.0 - below, y_channel), x_shield, y + 1.0 + above)
+    if side == 'p':
+        box(ONE, 'TopMetal2', x_tf - 2.0, y - 1.0, x_tf + 1.0, rail_y['sump'][0] + 1.0)
+        x2 = x_shield
+    else:
+        box(ONE, 'TopMetal1', x1, y_vss - 0.92, x2, y)
+    contact(db.DBox(x1 + 0.42, y_vss - 0.5, x2 - 0.42, y_vss + 0.5), 'Metal5', 'TopMetal1')
 
 # Cf bottom plates: Metal5 up to the output tracks; the output ports sit at the feedback legs
 for side, x in x_cf.items():
     y1, y2 = track_y['out' + side]
-    box(ONE, 'Metal5', x + 19.0, 25.0, x + 22.0, y2)
+    box(ONE, 'Metal5', x + 19.0, Y_CF + 24.0, x + 22.0, y2)
     contact(db.DBox(x + 19.0, y1, x + 22.0, y2), 'Metal5', 'TopMetal1', tight=True)
     label('Metal2', stubs['out' + side][0][0], (y1 + y2) / 2, 'out' + side)
 

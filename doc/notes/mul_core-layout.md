@@ -221,3 +221,44 @@ head beside them, mostly a leg's joint, and each put about 30 fF on that joint (
 jp7). **Fix.** The added lines sit on the substrate through a ptap1 at their tops and touch no
 head. The joints are back to about 2 fF, the spread reads 4.30 deg at 5 MHz and 16.3 deg at
 20 MHz (4.19 and 16.4 deg before the row was split), and the DM margin 59.1 deg at tt.
+
+**Seen: w = +1 and -1 differed by 0.80 deg at 5 MHz, and the feedthrough at w = 0 was -69.8 dB,
+at tt on the extracted core.** On the schematic core the same bench (`signoff sim
+signoff/multiplier.toml phase`) reads 0.00 deg and -146 dB. **Cause.** The Cf top plates reached
+their rails on TopMetal2 straps over the sign selector, and each strap lay on the outer bus of a sign
+unit, which carries inp in both units. The sumn strap covered 73 um of it and the sump strap 42 um,
+so the inputs put a net 0.44 fF on the summing nodes that does not reverse with the sign. Each
+summing node also saw one ladder input more than the other. The sump rise ran over the xn rise, the
+Cf p plate and its via pad lay 2.4 to 7 um below the xp track, and the sumn strap passed above the xn
+landing. **Fix.** The sump run lies along the vss rail below the sign selector, and its rise crosses
+the xp and xn tracks 8 um clear of the xn rise, the extraction's side halo. The sumn rise and run
+keep their path. Every run and rise over the sign selector lies on a TopMetal1 shield tied to the vss
+rail, reaching 12 um below the sumn run to cover the xn landing. The Cf plates sit 2 um lower, more
+than 8 um below the xp track, with the TopVia2 on the plate. The couplings below are sums of the
+`Cw` capacitors between the two nets in build/pex/mul_core.spice after `make pex`, and the
+response figures come from `signoff sim signoff/multiplier.toml phase --corner tt,ss_hot` on the
+extracted core:
+
+| figure | before | after |
+|---|---|---|
+| inp to sump, inp to sumn | 0.416, 1.089 fF | 0.156, 0.259 fF |
+| inn to sump, inn to sumn | 0, 0.236 fF | 0, 0.130 fF |
+| inputs, net (inp-sump + inn-sumn - inp-sumn - inn-sump) | -0.437 fF | 0.027 fF |
+| xp to sump, xn to sump | 1.856, 1.519 fF | 0.626, 0.645 fF |
+| xp to sumn, xn to sumn | 0.205, 0.495 fF | 0.115, 0.055 fF |
+| wiring on sump and sumn | 265.2, 236.9 fF | 265.0, 241.3 fF |
+| outp to sump, outn to sumn (wiring beside Cf) | 2.27, 2.28 fF | 2.36, 1.86 fF |
+| feedback and termination joints | 87.3 to 97.2 fF | unchanged |
+| phase_sign_5mhz, tt and ss_hot | 0.80, 0.88 deg | 0.055, 0.060 deg |
+| feedthrough_w0 (worst at 20 MHz), tt and ss_hot | -69.8, -68.5 dB | -90.8, -85.4 dB |
+| phase_spread_5mhz, tt and ss_hot | 4.30, 5.51 deg | 4.18, 5.29 deg |
+| phase_spread_20mhz, tt and ss_hot | 16.33, 19.72 deg | 16.07, 19.25 deg |
+| gain_spread_20mhz, tt and ss_hot | 15.96, 19.54 % | 15.96, 19.69 % |
+
+The shield costs sumn 4.4 fF, mostly the TopMetal2 run over it. Code error, bandwidth, both phase
+margins and the wire and gradient benches at tt are unchanged to the digits they are given in
+(`signoff sim signoff/multiplier.toml codes ac stab wires gradient --corner tt --samples 0`).
+At ss_hot and ff_cold the DM margin at w = 0 falls by 0.02 deg (61.29 to 61.27 deg and 56.56 to
+56.54 deg), and the bandwidth, the CM margin and the wire bench are unchanged (`signoff sim
+signoff/multiplier.toml stab ac wires --corner ss_hot,ff_cold`, the figures before from the same
+benches on the extracted core of the previous drawing).
