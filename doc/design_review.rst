@@ -192,7 +192,9 @@ The table holds every finding, in the order in which it was raised.
        the row's centre. A linear rppd gradient of 1 %/mm then moves the code error by
        0.155 % FS (ideal-ladder calculation).
      - medium
-     - @R15FIX@
+     - Each feedback and termination leg is split into its two halves, placed mirror-wise about a
+       central MSB pair, and six dummies balance the row: every such leg's centroid is at
+       233.4 um, against the ladders' 231.8 and 233.5 um. gradient_code_error is 0.012 % FS at tt.
      - Command bench ``gradient`` (the model with every rppd scaled by its drawn position), own
        row gradient_code_error at tt.
    * - R16
@@ -200,7 +202,8 @@ The table holds every finding, in the order in which it was raised.
        so R and 2R sat in different surroundings, a ratio shift that neither extraction nor the
        leg-spread row sees.
      - medium
-     - @R16FIX@
+     - No metal crosses any matched rppd body, and every body has the same grounded line beside it
+       (spread of the metal beside a body 0.057 %, over it 0).
      - ``make rules``: the metal area over each matched rppd body against its group, with
        cases of known answer.
    * - R17
@@ -208,7 +211,9 @@ The table holds every finding, in the order in which it was raised.
        cascode gates, so the CM margin read about 9 deg high (61.2 against 69.4 deg at tt,
        schematic).
      - high
-     - @R17FIX@
+     - mul_ota brings out the sense divider's midpoint (vcms) and the CMFB pair's gate (vcmg), which
+       mul_top joins, and ``stab`` breaks the CM loop between them by double injection with vcm
+       quiet: 61.0 deg at tt and 57.9 deg at ff_cold on the extracted core.
      - ``stab`` at every corner, locked row stability_cm.
    * - R18
      - The loader's slack rows saw one corner each (setup slow, hold fast). A report with a slow
@@ -221,7 +226,8 @@ The table holds every finding, in the order in which it was raised.
      - The model's core deck ran its AC with the forced nodes at VCM - 0.5 V, so the summing-node
        capacitance at weight 255 read 2.92 pF against 3.26 pF at VCM (schematic, tt).
      - medium
-     - @R19FIX@
+     - The core deck sets its level source to VCM before the AC and prints the bias it used, and the
+       model bench fails unless it is 0 (C_sum at w = 255 3.82 pF in the core deck, tt).
      - ``model`` bench at every corner, row model_agreement; a test of a log with a non-zero bias.
    * - R20
      - ``make run`` stopped on a clean clone (no extracted core), and ``make all`` did not build
@@ -234,7 +240,8 @@ The table holds every finding, in the order in which it was raised.
      - The planted LVS fault added a branch for one bit that the script never had, which is no
        slip a designer makes.
      - low
-     - @R21FIX@
+     - A one-digit slip in the leg-column tuple that every leg is drawn from puts every dump-side
+       nmos gate on b instead of bb (``layout_dump_gate_on_b``).
      - ``[[fault]]`` of ``signoff/mul_core.toml``, caught by LVS.
    * - R22
      - The response depends on the weight (extracted core, tt): the phase of
@@ -242,7 +249,11 @@ The table holds every finding, in the order in which it was raised.
        weights, and the gain at 20 MHz 0.83 to 0.99. A beamformer forms its nulls with these
        weights.
      - medium
-     - @R22FIX@
+     - Bench ``phase`` with own rows on the three spreads (4.18 deg at 5 MHz, 16.07 deg and 15.96 %
+       at 20 MHz at tt; 5.29 deg, 19.25 deg and 19.69 % at ss_hot). The loop sets the spread
+       (noise gain 1.67 to 3.53 against a GBW of 131 MHz), and the aim of 1 deg and 4 deg stays
+       open (pending, phase-spread). The sign-dependent feedthrough was mended in the layout:
+       +1 against -1 0.055 deg, w = 0 feedthrough -90.8 dB at tt.
      - Bench ``phase`` at every corner with own rows on the spreads; ``make phase-records`` for
        all 510 weights.
    * - R25
@@ -257,10 +268,11 @@ The table holds every finding, in the order in which it was raised.
 2. What was not run
 -------------------
 
-In the sign-off run, mismatch is run only in ``codes`` (30 samples at tt, for dnl). THD, settling, wake and start-up
-are nominal runs at each corner. The op-amp's sigma(Vos) and input noise density come from its
-design decks; the model bench measures the op-amp's nominal gain, offset and noise density at each
-corner, and its offset over the 30 samples comes from the model records. The
+In the sign-off run, mismatch is run only in ``codes`` (30 samples at tt, for dnl). THD,
+settling, wake and start-up are nominal runs at each corner. The model bench measures the
+op-amp's nominal gain, offset and noise density at each corner with its op-amp deck, and its
+offset over the 30 samples comes from the model records. The response over weights runs 40
+weights a corner in CI and all 510 in ``make phase-records``. The
 511-weight linearity over the 30 samples and the curves at the corner crossings come from the
 model (``make model-records``), not from transistor sweeps of every sample, which CI does not run.
 The loader's timing is the flow's static timing at the kit's two Liberty corners; the gate netlist

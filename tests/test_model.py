@@ -1,5 +1,5 @@
 # ==================================================================================================
-# test_model.py  tests of the error and noise model and its bench
+# test_model.py  tests of the model and its bench
 # ==================================================================================================
 import math
 import os

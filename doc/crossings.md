@@ -38,18 +38,18 @@ CI corners. The crossings are not rows, so no limit is judged here. Every row's 
 | gain error, codes (%) | | -0.195 | -0.116 | +0.015 | -0.168 |
 | driver faults in the sweep, codes | 0 | 0 | 0 | 0 | 0 |
 | nominal DNL, codes (LSB) | | -0.019 (at -241) | -0.327 (at -128) | **-0.797** (at -128) | -0.025 (at -241) |
-| settling 0 to +128, step (ns) | <= 100 | 19.3 | | | |
-| glitch, step (mV) | | 4.3 | | | |
+| settling 0 to +128, step (ns) | <= 100 | 26.6 | | | |
+| glitch, step (mV) | | 5.7 | | | |
 | start-up, worst order and weight (us) | <= 2 | 1.499 | | | |
 | start-up at weight 0, vdd first (us) | <= 2 | 1.410 | | | |
 | en3 without vdd_logic (V) | <= 0.3 | 1.7e-12 | | | |
 | vdd current without vdd_logic (uA) | <= 2 | 0.003 | | | |
-| -3 dB bandwidth at w = 255, ac (MHz) | >= 20 | | 36.4 | 35.7 | 29.1 |
-| peaking, ac (dB) | | | 0.48 | 0.42 | 0.01 |
-| DM phase margin, w = 0 / 255 (deg) | >= 45 | | 51.1 / 57.0 | 50.8 / 57.7 | 70.3 / 68.6 |
-| CM phase margin (deg) | >= 45 | | 65.2 | 66.2 | 72.3 |
-| wake, w = 255 / 0 (ns) | <= 300 | | 68.7 / 37.6 | | |
-| output CM excursion at wake, w = 255 / 0 (V) | <= 0.7 | | 0.513 / 0.437 | | |
+| -3 dB bandwidth at w = 255, ac (MHz) | >= 20 | | 37.1 | 36.3 | 29.7 |
+| peaking, ac (dB) | | | 0.52 | 0.45 | 0.01 |
+| DM phase margin, w = 0 / 255 (deg) | >= 45 | | 49.9 / 56.6 | 49.6 / 57.2 | 69.2 / 68.2 |
+| CM phase margin, broken at the CMFB pair's gate, w = 0 / 255 (deg) | >= 45 | | 55.7 / 56.1 | 56.5 / 57.1 | 64.6 / 64.5 |
+| wake, w = 255 / 0 (ns) | <= 300 | | 68.5 / 52.9 | | |
+| output CM excursion at wake, w = 255 / 0 (V) | <= 0.7 | | 0.513 / 0.421 | | |
 | active power (mW) | | | 6.27 | | |
 | sleep current (uA) | <= 2 | | 0.115 | | |
 
@@ -58,7 +58,7 @@ run `signoff run signoff/multiplier.toml`), is given for comparison.
 
 | corner | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| nominal DNL (LSB) | -0.021 (at -241) | -0.507 (at -128) | -0.031 (at -128) | -0.025 (at -241) |
+| nominal DNL (LSB) | -0.021 (at -241) | -0.507 (at 127) | -0.031 (at -128) | -0.025 (at -241) |
 
 ## 3. Misses
 
@@ -71,8 +71,9 @@ typical only, so no locked row is missed, and the code error stays at 0.170% FS.
 mended here and stays listed as open. A DNL above -1 LSB keeps the transfer monotonic at the
 crossing.
 
-The differential phase margin at weight 0 is lowest at the hot crossings (50.8 deg at ss_bcs_hot,
-51.1 deg at ff_hot_lv), against 57.8 deg at the worst CI corner, with 0.4 to 0.5 dB of peaking.
+The differential phase margin at weight 0 is lowest at the hot crossings (49.6 deg at ss_bcs_hot,
+49.9 deg at ff_hot_lv), against 56.5 deg at the worst CI corner, with 0.45 to 0.52 dB of peaking.
+The CM margin is lowest there too (55.7 deg at ff_hot_lv).
 It is above the 45 deg of its row. The extracted wiring capacitance is the kit's typical value
 at every crossing, and only the kit's own capacitors follow the cap corner.
 
@@ -81,14 +82,13 @@ their state, including ss_cold_hv, where the level shifters see 1.08 V against 3
 
 ## 4. Runs
 
-Each table comes from these runs of one version of the project (extracted core, crossings as
-corners in the first three):
+Each table comes from these runs of e8edcd9 (extracted core, crossings as corners in the first
+three); the last is the clean-clone CI run:
 
     signoff sim crossings/crossings.toml step func startup codes --corner ss_cold_hv --out build/cross/ss_cold_hv -j 2
     signoff sim crossings/crossings.toml stab ac wake func codes --corner ff_hot_lv --out build/cross/ff_hot_lv -j 2
     signoff sim crossings/crossings.toml codes ac stab --corner ss_bcs_hot,ff_wcs_cold --out build/cross/passives -j 2
     signoff run signoff/multiplier.toml
 
-The wake figures were made with the wake bench's earlier largest step of 0.5 ns. At 1 ns its
-figures at the CI corners moved by at most 0.1 ns. The first three are `make crossings`, which first builds the extracted core (`make pex`). Each run leaves spec/table.md and spec/values.csv in
+The first three are `make crossings`, which first builds the extracted core (`make pex`). Each run leaves spec/table.md and spec/values.csv in
 its folder.

@@ -88,16 +88,16 @@ resistance, which the wires bench judges separately.
 
 ## 4. Agreement with the transistors
 
-The bench takes about 44 s of one core at each corner: 7 s for the two block decks and the
-model, and 34 s for the transistor sweep. The table below gives the run
-`signoff sim signoff/multiplier.toml model --corner tt,ss_hot,ss_cold,ff_cold`. The model's and the
+The bench takes about 30 s of one core at each corner: 4 to 7 s for the two block decks and the
+model, and 22 to 25 s for the transistor sweep. The table below gives the model bench of the
+clean-clone CI run of e8edcd9 (`signoff run signoff/multiplier.toml`, extracted core). The model's and the
 transistors' code errors each come from their own worst point, and the gap is the largest
 difference at any one point.
 
 | corner | code error, model (% FS) | code error, transistors (% FS) | gap (% FS) | at w, vin | model_agreement limit |
 |---|---|---|---|---|---|
-| tt | 0.158 | 0.160 | 0.0024 | +255, -1 V | 0.2 |
-| ss_hot | 0.116 | 0.110 | 0.0097 | +255, +1 V | 0.2 |
+| tt | 0.158 | 0.160 | 0.0024 | +255, +1 V | 0.2 |
+| ss_hot | 0.116 | 0.110 | 0.0096 | -255, +1 V | 0.2 |
 | ss_cold | 0.116 | 0.122 | 0.0067 | +255, +1 V | 0.2 |
 | ff_cold | 0.202 | 0.203 | 0.0008 | +251, -1 V | 0.2 |
 
@@ -108,27 +108,30 @@ ss_bcs_hot it gives -0.807 LSB against -0.797 LSB (section 7).
 ## 5. Noise and bandwidth estimates
 
 The model's noise and bandwidth at weight +255 are compared below with the noise and ac benches
-(transistors, extracted core, run `signoff sim signoff/multiplier.toml noise ac --corner
-tt,ss_hot,ss_cold,ff_cold`). Both noise columns are estimates from .noise.
+(transistors, extracted core), all from the same CI run. Both noise columns are estimates from
+.noise.
 
 | corner | noise, model (uVrms) | noise, bench (uVrms) | bandwidth, model (MHz) | bandwidth, bench (MHz) |
 |---|---|---|---|---|
-| tt | 112.6 | 115.5 | 34.2 | 32.2 |
-| ss_hot | 130.3 | 133.4 | 26.7 | 25.7 |
-| ss_cold | 97.7 | 99.8 | 30.9 | 28.4 |
-| ff_cold | 92.3 | 94.2 | 44.9 | 41.1 |
+| tt | 113.7 | 115.3 | 34.5 | 32.8 |
+| ss_hot | 131.5 | 133.2 | 27.1 | 26.2 |
+| ss_cold | 98.5 | 99.7 | 31.4 | 29.0 |
+| ff_cold | 92.6 | 94.0 | 45.5 | 42.0 |
 
-The model reads 2 to 3% low on noise and 4 to 9% high on bandwidth. The bandwidth gap has not
+The model reads 1 to 2% low on noise and 3 to 8% high on bandwidth. The bandwidth gap has not
 been traced to one element, so the ac bench remains the figure for the bandwidth row.
 
 The block values behind these figures at each corner are listed below.
 
 | corner | leg (rppd + gate, Ohm) | leg gate Ron (Ohm) | sign gate Ron (Ohm) | op-amp A0 (dB) | Ro (kOhm) | GBW (MHz) | C_sum + C_in (pF) | en (nV/rtHz) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4000.5 | 39.6 | 25.8 | 92.7 | 42.9 | 131.1 | 4.62 | 5.33 |
-| ss_hot | 4471.7 | 71.7 | 46.1 | 90.6 | 46.0 | 101.4 | 4.54 | 6.37 |
-| ss_cold | 4359.0 | 44.6 | 33.5 | 96.3 | 42.3 | 150.6 | 4.57 | 4.40 |
-| ff_cold | 3559.1 | 22.4 | 15.0 | 94.6 | 38.7 | 175.7 | 4.87 | 4.23 |
+| tt | 4000.6 | 39.6 | 25.8 | 92.7 | 42.9 | 131.1 | 4.79 | 5.33 |
+| ss_hot | 4471.7 | 71.7 | 46.1 | 90.6 | 46.0 | 101.4 | 4.65 | 6.37 |
+| ss_cold | 4359.0 | 44.6 | 33.5 | 96.3 | 42.3 | 150.7 | 4.71 | 4.40 |
+| ff_cold | 3559.1 | 22.4 | 15.0 | 94.6 | 38.7 | 175.8 | 4.93 | 4.23 |
+
+The leg gate's Ron here is the core deck's, one gate alone at VCM. The `ron` bench, which takes it
+in the whole circuit, reads 39.0 Ohm at tt and 70.0 Ohm at ss_hot (row ron_leg_budget).
 
 ## 6. Model row and planted fault
 
@@ -147,17 +150,17 @@ tt, and again through signoff's faults check.
 The records are made outside CI by `make model-records`, which runs the benches of
 `benches/model/records.toml` and then `scripts/model_records.py`. Each mismatch sample at tt runs
 the two block decks alone, about 9 s each, and the model then computes all 511 weights at +-1 V.
-The whole target takes about 10 minutes of one core.
+The whole target took 4.2 minutes of one core on e8edcd9, whose records are given here.
 The block decks draw their own mismatch, so sample n of the model is not sample n of the code
 sweep, but the two sets are drawn from the same distributions. The results over the 30 samples
 are given below (model, sigma with n - 1).
 
 | figure | mean | sigma | worst |
 |---|---|---|---|
-| code error (% FS) | 0.329 | 0.162 | 0.808 |
-| gain error (%) | -0.141 | 0.076 | -0.372 |
-| smallest DNL (LSB) | -0.163 | 0.090 | -0.473 |
-| DNL at the MSB carry (LSB) | -0.116 | 0.138 | -0.473 |
+| code error (% FS) | 0.356 | 0.175 | 0.858 |
+| gain error (%) | -0.167 | 0.108 | -0.365 |
+| smallest DNL (LSB) | -0.146 | 0.090 | -0.381 |
+| DNL at the MSB carry (LSB) | -0.063 | 0.151 | -0.381 |
 | op-amp offset (mV) | 0.248 | 0.620 | 2.019 |
 
 The code error over mismatch is not a row, since the specification holds it at the corners. Its
@@ -170,9 +173,9 @@ listed below.
 
 | crossing | code error, model (% FS) | at w, vin | code error, transistors (% FS) | gap (% FS) | gain error, model (%) | smallest DNL, model (LSB) |
 |---|---|---|---|---|---|---|
-| ss_cold_hv | 0.196 | -255, -1 V | 0.194 | 0.0047 | -0.194 | -0.021 |
-| ff_hot_lv | 0.158 | +229, -1 V | 0.162 | 0.0056 | -0.110 | -0.330 |
-| ss_bcs_hot | 0.177 | -127, -1 V | 0.170 | 0.0119 | +0.027 | -0.807 |
+| ss_cold_hv | 0.196 | -255, -1 V | 0.194 | 0.0048 | -0.194 | -0.021 |
+| ff_hot_lv | 0.158 | -229, -1 V | 0.162 | 0.0056 | -0.110 | -0.330 |
+| ss_bcs_hot | 0.177 | -127, +1 V | 0.170 | 0.0120 | +0.027 | -0.807 |
 | ff_wcs_cold | 0.167 | -255, -1 V | 0.167 | 0.0005 | -0.167 | -0.025 |
 
 The model's code-error curve at each crossing is written to `build/model_records/crossings_curve.csv`

@@ -39,24 +39,25 @@ of the full sweep falls, so it gives the same spreads at every corner, as the ta
 
 | corner | phase spread, 5 MHz (deg) | phase spread, 20 MHz (deg) | gain spread, 20 MHz (%) | group-delay spread, 5 MHz (ns) | +w against -w, 5 MHz (deg) | feedthrough at w = 0 (dB) |
 |---|---|---|---|---|---|---|
-| tt | 4.30 / 4.30 | 16.33 / 16.33 | 15.96 / 15.96 | 2.35 / 2.35 | 0.80 / 0.80 | -69.8 / -69.8 |
-| ss_hot | 5.51 / 5.51 | 19.72 / 19.72 | 19.54 / 19.54 | 2.96 / 2.96 | 0.88 / 0.88 | -68.5 / -68.5 |
-| ss_cold | 4.19 / 4.19 | 15.12 / 15.12 | 14.99 / 14.99 | 2.26 / 2.26 | 0.87 / 0.87 | -69.5 / -69.5 |
-| ff_cold | 3.23 / 3.23 | 13.13 / 13.13 | 11.80 / 11.80 | 1.79 / 1.79 | 0.72 / 0.72 | -71.0 / -71.0 |
+| tt | 4.18 / 4.18 | 16.07 / 16.07 | 15.96 / 15.96 | 2.29 / 2.29 | 0.055 / 0.055 | -90.8 / -90.8 |
+| ss_hot | 5.29 / 5.29 | 19.25 / 19.25 | 19.69 / 19.69 | 2.84 / 2.84 | 0.060 / 0.060 | -85.4 / -85.4 |
+| ss_cold | 4.08 / 4.08 | 14.96 / 14.96 | 14.99 / 14.99 | 2.21 / 2.21 | 0.060 / 0.060 | -90.1 / -90.1 |
+| ff_cold | 3.18 / 3.18 | 13.03 / 13.03 | 11.80 / 11.80 | 1.77 / 1.77 | 0.049 / 0.049 | -96.3 / -96.3 |
 
 ## 3. Where the extremes fall
 
-The weights at the extremes of the full sweep are given below. The least lag is at w = +1 at
-every corner and frequency, and the most at the patterns with many alternating bits, where the
-summing node sees the most conductance (w = +-213 at 5 MHz). At 20 MHz the summing-node
-capacitance of the legs that are on counts as well, so the most lag moves to -247, -255 and -235.
+The weights at the extremes of the full sweep are given below. The least lag is at w = -128 at
+every corner and both frequencies (+128 lies within 0.01 deg of it), and the most at the patterns
+with many alternating bits, where the summing node sees the most conductance (w = 213 at 5 MHz).
+At 20 MHz the summing-node capacitance of the legs that are on counts as well, so the most lag
+moves to 247, 255 and 235.
 
 | corner | least lag, 5 and 20 MHz | most lag, 5 MHz | most lag, 20 MHz | lowest \|H\|, 20 MHz | highest \|H\|, 20 MHz |
 |---|---|---|---|---|---|
-| tt | +1 | -213 | -247 | 213 | -127 |
-| ss_hot | +1 | -213 | -255 | 213 | -1 |
-| ss_cold | +1 | -213 | -247 | 213 | -127 |
-| ff_cold | +1 | -213 | -235 | 165 | -127 |
+| tt | -128 | 213 | 247 | -213 | 127 |
+| ss_hot | -128 | 213 | 255 | -213 | 1 |
+| ss_cold | -128 | 213 | 247 | -213 | 127 |
+| ff_cold | -128 | 213 | 235 | -165 | 127 |
 
 The gains and phases at 5 and 20 MHz over every weight are plotted below.
 
@@ -64,6 +65,6 @@ The gains and phases at 5 and 20 MHz over every weight are plotted below.
 
 ## 4. Cost
 
-The CI subset takes 39 s at tt, 51 s at ss_hot, 46 s at ss_cold and 58 s at ff_cold on one core
-(`signoff sim signoff/multiplier.toml phase --corner CORNER`, -j 1, with signoff's set-up). The
-whole record took 23.5 minutes on two cores (40 minutes of one core).
+The CI subset took 38 s at tt, 52 s at ss_hot, 49 s at ss_cold and 61 s at ff_cold on one core in
+the clean-clone CI run of this version. The whole record took 23.9 minutes on two cores (38.7
+minutes of one core).

@@ -16,6 +16,5 @@ node's own capacitance): y rides up with vdd and z stays at vss before any MOS c
 turns on first and xp2 stays off; the latch powers up in the sleep state. MOS caps would not do:
 at these biases they have no inversion layer. Cost: en driver delay 2.1 ns tt, 3.6 ns ss_hot.
 
-**Result** (scratch decks tb_en.py, tb_en_slow.py; en from a sg13g2_buf_2, 0.5 pF loads): en3 peak
-5..8 mV through the ramp at tt, ss_cold, ss_hot, ff_cold, ff 85 C, ss -40 C 3.63 V, ff 85 C 2.97 V,
-in both supply orders and with vdd_logic held at 0; the same for ramps of 0.1, 1, 10 and 100 us.
+The bench `startup` holds it as the row enable_without_logic_supply: en3 stays at 5.6 nV or less
+at every corner of the CI run, and at 1.7 pV at the crossing ss_cold_hv (doc/crossings.md).

@@ -11,5 +11,5 @@ drew 0.25 uA (2.5 uA in all).
 
 **Fix.** As in mul_drv_en: MIM caps y-to-vdd and z-to-vss (4u x 4u) so the latch powers up with y
 high and z low, and an nmos xn3 (1u/0.45u, gate y) that holds z low whenever y is high. Neither adds
-static current in either logic state. Result at tt: 4.2 nA at 2..3 us, 2.4 nA at 20 us (scratch
-transient of the startup case); the bench now holds it as the row current_without_logic_supply.
+static current in either logic state. The bench `startup` holds it as the row
+current_without_logic_supply: 2.9 nA at tt and 4.7 nA at worst (ss_hot) in the CI run.

@@ -12,6 +12,6 @@ bit-weighted centres are at 256.3 um (P) and 258.4 um (N). A gradient along x th
 feedback legs apart from the ladder they are matched to.
 
 **Fix.** The two bodies of each feedback and termination leg are drawn at mirrored places about
-the row's centre, where the MSB pair sits. Each such leg's length-weighted centre is now at 234.8
-to 234.9 um, within 3.1 um of its ladder's bit-weighted centre (231.8 um P, 233.5 um N). The same
-bench on the redrawn core gives 0.0122 % FS at tt, and 0.0122 % FS at ss_hot, ss_cold and ff_cold.
+the row's centre, where the MSB pair sits. Each such leg's centre is now at 233.4 um, against its
+ladder's bit-weighted centre at 231.8 um (P) and 233.5 um (N). The same bench on the redrawn core
+gives 0.012 % FS at tt (clean-clone CI run of e8edcd9).

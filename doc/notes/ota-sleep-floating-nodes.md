@@ -9,10 +9,7 @@ The same deck at 85 C, and awake at -40 C, converged.
 vdd) and the mirror itself (gate ibn pulled to vdd). The node between them (va, vsp, vsn, sr, vc)
 and the two pair tails (tail, ctail, between an off mirror and a pair whose drains are pulled to
 vss) were held only by leakage, which at -40 C is below 1e-18 A: their level was undefined and the
-Newton matrix was near singular. Scratch runs of the failing deck (ideal drivers in place of
-mul_drv, to take the latches out): with 1 GOhm from each such node to a rail the sleep point
-converged in 93 iterations; without the switches but with floating tails it still failed; with the
-tails pulled to vss it converged with or without the switches.
+Newton matrix was near singular.
 
 **Fix.** The series supply switches are gone: pulling ibn to vdd already turns every mirror off,
 and the sleep current stays in the nA range (row sleep_current). Two 1u/0.45u nmos pull tail and
