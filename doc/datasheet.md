@@ -282,6 +282,21 @@ shows gain and phase against weight at 5 and 20 MHz over all 510 weights (`make 
 
 ![Figure 7: gain and phase against weight at 5 and 20 MHz](img/phase_response.png)
 
+The table below gives |H| and its phase at a few weights, from the same record at tt and ss_hot.
+A weight of either sign reads the same to 0.06 deg.
+
+| w | tt, 5 MHz | tt, 20 MHz | ss_hot, 5 MHz | ss_hot, 20 MHz |
+|---|---|---|---|---|
+| +1 | 0.999, -12.28 deg | 0.961, -51.03 deg | 1.010, -15.12 deg | 0.918, -62.60 deg |
+| +16 | 0.999, -11.70 deg | 0.962, -48.73 deg | 1.001, -14.55 deg | 0.912, -60.35 deg |
+| +85 | 0.992, -14.74 deg | 0.868, -59.26 deg | 0.986, -18.46 deg | 0.775, -71.57 deg |
+| +127 | 1.005, -13.29 deg | 1.000, -60.42 deg | 1.006, -16.68 deg | 0.908, -75.46 deg |
+| +128 | 0.998, -11.33 deg | 0.954, -46.99 deg | 0.993, -14.17 deg | 0.895, -58.34 deg |
+| +170 | 0.991, -14.79 deg | 0.858, -59.02 deg | 0.983, -18.55 deg | 0.762, -71.17 deg |
+| +213 | 0.990, -15.51 deg | 0.841, -61.58 deg | 0.980, -19.45 deg | 0.738, -73.85 deg |
+| +247 | 0.998, -14.84 deg | 0.903, -63.06 deg | 0.992, -18.64 deg | 0.796, -76.77 deg |
+| +255 | 1.005, -13.71 deg | 0.984, -62.42 deg | 1.003, -17.23 deg | 0.879, -77.59 deg |
+
 ## 9. Input resistance and source resistance
 
 Each input sees 2R = 4 kOhm to its virtual ground at every weight, because the first series
