@@ -206,7 +206,7 @@ def test_the_labels_of_a_pcell_are_not_read(tmp_path, python_exe):
 
 def test_a_garbled_or_missing_gds_fails(tmp_path, python_exe):
     with pytest.raises(MeasureError, match="can't be read"):
-        gradient.read_drawn(os.path.join(CASES, "gradient_garbled.gds"), python_exe)
+        gradient.read_drawn(os.path.join(CASES, "gradient_garbled_gds.txt"), python_exe)
     with pytest.raises(MeasureError, match="no such GDS"):
         gradient.read_drawn(str(tmp_path / "none.gds"), python_exe)
 
