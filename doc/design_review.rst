@@ -5,7 +5,8 @@ The architecture was reviewed before any circuit was built (R1 to R9). A second 
 cases that a check could pass wrongly (cases 1 to 3), and a third read the tasks for the drawn
 core, the model and the loader (R10 to R14). The corner crossings run before the core was drawn
 added their own findings (X1 to X6). A fourth round read the netlists, benches, layout, model,
-loader and documents of the built multiplier (R15 to R22 and R25). Each finding is listed below
+loader and documents of the built multiplier (R15 to R22 and R25), and a reading of the documents
+against the sleep state added R26. Each finding is listed below
 with its severity, the fix or the reason there is none, and the test or run that covers it.
 
 Severity is high where the case breaks a locked row or makes a check pass wrongly, medium where it
@@ -264,6 +265,12 @@ The table holds every finding, in the order in which it was raised.
        weights a corner (+-1, the powers of two, +-127, +-128, +-255, +-85 and +-170), and the
        recorded full sweep shows how close the subset comes.
      - Bench ``phase``; ``make phase-records`` and its record.
+   * - R26
+     - The documents said sleep clamps the outputs to dump; with bits set, an input still reaches
+       them through the ladders and feedback legs.
+     - low
+     - Pin tables and datasheet section 7 reworded.
+     - None; no row sets a sleep output.
 
 2. What was not run
 -------------------

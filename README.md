@@ -48,7 +48,7 @@ positive.
 | vcm | sense line of the system's VCM (vdd/2); draws no current |
 | dump | force line of VCM: takes the ladders' common-mode dump current; meets vcm only at the source (Kelvin) |
 | ibias | 10 uA from the system, sunk to vss at all times |
-| en | 1.2 V logic: 1 awake, 0 asleep (outputs clamped to dump, weight kept) |
+| en | 1.2 V logic: 1 awake, 0 asleep (op-amp off, outputs pulled toward dump by clamp switches, weight kept; an input signal still reaches the outputs) |
 | s, m7..m0 | 1.2 V logic weight from the loader: s = 1 negative, m7 the MSB |
 | clk, rst_n, sdi, ld | 1.2 V logic, the loader's serial port: 1 MHz clock, asynchronous reset to weight 0 (active low), data (s first, then m7 down to m0), and load (copies the nine bits to the weight on a rising clk) |
 | vdd, vdd_logic, vss | 3.3 V, 1.2 V, ground |

@@ -57,7 +57,7 @@ goes to the op-amp's inverting input).
 | vcm | vdd | in | sense line of the system's VCM (vdd/2), draws no current |
 | dump | vdd | in | force line of VCM, takes the ladders' unused leg currents and the sleep clamp, joined to vcm only at the source |
 | ibias | vdd | in | 10 uA bias current from the system, sunk to vss at all times |
-| en | vdd_logic | in | 1 awake, 0 asleep (outputs clamped to dump, weight kept) |
+| en | vdd_logic | in | 1 awake, 0 asleep (op-amp off, outputs pulled toward dump by clamp switches, weight kept; an input signal still reaches the outputs) |
 | s, m7 .. m0 | vdd_logic | in | weight from the loader, s = 1 negative, m7 the MSB |
 | clk | vdd_logic | in | loader clock, 1 MHz |
 | rst_n | vdd_logic | in | loader reset, active low, asynchronous, sets weight 0 |
@@ -231,9 +231,11 @@ Figure 4 shows the output at tt: +178 is shifted in and copied at 10 us; the inp
 
 ## 7. Power-down and wake
 
-With en low the op-amp's branches and the bias's output branches are cut, the op-amp clamps outp
-and outn to dump, and the bias's reference keeps sinking ibias, so no bias gate has to be recharged
-on wake. The weight stays latched. The enable driver holds the block asleep whenever vdd_logic is
+With en low the op-amp's branches and the bias's output branches are cut, and a clamp switch of a
+few kOhm pulls each output toward dump. The clamps do not hold the outputs at VCM: the legs of the
+set bits stay on their summing nodes, so an input signal still drives the outputs, attenuated,
+through the ladders and the feedback legs. The bias's reference keeps sinking ibias, so no bias
+gate has to be recharged on wake. The weight stays latched. The enable driver holds the block asleep whenever vdd_logic is
 absent, in either supply order and when vdd_logic drops while awake.
 
 Right after the enable edge both outputs move together before the common-mode loop takes hold. The
