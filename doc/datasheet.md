@@ -235,8 +235,8 @@ With en low the op-amp's branches and the bias's output branches are cut, and a 
 few kOhm pulls each output toward dump. The clamps do not hold the outputs at VCM: the legs of the
 set bits stay on their summing nodes, so an input signal still drives the outputs, attenuated,
 through the ladders and the feedback legs. The bias's reference keeps sinking ibias, so no bias
-gate has to be recharged on wake. The weight stays latched. The enable driver holds the block asleep whenever vdd_logic is
-absent, in either supply order and when vdd_logic drops while awake.
+gate has to be recharged on wake. The weight stays latched. The enable driver holds the block
+asleep whenever vdd_logic is absent, in either supply order and when vdd_logic drops while awake.
 
 Right after the enable edge both outputs move together before the common-mode loop takes hold. The
 common-mode excursion, the largest |(outp + outn)/2 - vcm| after the edge, is given below with the
